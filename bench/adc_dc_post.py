@@ -1,0 +1,62 @@
+"""Codes, endpoint fit and supply current of an adc_dc run."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from meas import endpoint, waveform  # noqa: E402
+
+DIGITAL = ["sample", "done"] + [f"code{bit}" for bit in range(9, -1, -1)] + ["vin"]
+
+
+def conversions(times, values, threshold):
+    """(input at the end of sampling, code) for each sampling window that got a code."""
+    ends = waveform.crossings(times, values["sample"], threshold, rising=False)
+    dones = waveform.crossings(times, values["done"], threshold, rising=True)
+    bits = [values[f"code{bit}"] for bit in range(9, -1, -1)]
+    found = []
+    for end in ends:
+        later = [done for done in dones if done > end]
+        if not later or later[0] + 1e-6 > times[-1]:
+            continue
+        code = waveform.read_code(times, bits, later[0] + 1e-6, threshold)
+        found.append((waveform.value_at(times, values["vin"], end), code, later[0]))
+    return found
+
+
+def main(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcm = float(os.environ["SIGNOFF_VCM"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    times, values = waveform.read_wrdata(os.path.join(folder, "adc_dc_digital.txt"), DIGITAL)
+    ideal = endpoint.ideal_codes()
+    centres = [endpoint.code_centre(code, vcm - vref, vcm + vref) for code in ideal]
+    lsb = 2 * vref / 1024
+
+    measured = [None] * len(ideal)
+    done_times = []
+    for vin, code, done in conversions(times, values, vdd / 2):
+        nearest = min(range(len(centres)), key=lambda index: abs(centres[index] - vin))
+        if abs(centres[nearest] - vin) > 0.25 * lsb:
+            raise SystemExit(f"sampled input {vin:.6f} V is no planned code centre")
+        if measured[nearest] is None:
+            measured[nearest] = code
+        done_times.append(done)
+    missing = [ideal[index] for index, code in enumerate(measured) if code is None]
+    if missing:
+        raise SystemExit(f"no code for the inputs at codes {missing}")
+
+    for index, code in enumerate(measured):
+        print(f"code_{index:02d} = {code}")
+    print(f"endpoint_error_lsb = {endpoint.endpoint_error(ideal, measured):.4f}")
+
+    supply_times, supply = waveform.read_wrdata(os.path.join(folder, "adc_dc_supply.txt"), ["idd"])
+    if len(done_times) < 3:
+        raise SystemExit("fewer than three codes, no whole conversions to average over")
+    current = waveform.average(supply_times, supply["idd"], done_times[0], done_times[-1])
+    print(f"supply_current_ua = {current * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main(os.environ.get("SIGNOFF_DIR", "."))

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding below came with a failing case worked by hand, and the plan was changed as stated. A second reading of the plan added the last row. The runs named in the last column are the ones that must show the fix, and a run that belongs to a part not built yet is marked so and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Amplifier figures budgeted at tt. At ss_cold GBW falls to 2.8 MHz and SR to 2 to 2.5 V/us, and a 0.71 V step settles only after 1.03 to 1.07 us.
+     - serious
+     - Every amplifier figure is a minimum at the worst corner. The capacitor that leaves X parks its bottom plate on VCM, which limits the step to 0.55 V, and the budget counts the transfer from 80 ns after the edge.
+     - ``settle`` at ss_cold, on the schematic now and on the extracted core once it is drawn.
+   * - 2
+     - Phase margin in the unity-gain sampling reset, with 2.47 pF at X and the reset switch's ss_cold resistance in the output pole, is 52 to 56 deg.
+     - serious
+     - 65 deg is budgeted in both the reset and the amplifying configuration, with the reset switch and the X wiring included.
+     - ``opamp_ac`` at ss_cold, whose reset configuration uses the real ``scstage`` switches.
+   * - 3
+     - DC gain at ff_hot falls about 5.5 dB from tt, to 72.5 dB against the 72 dB floor.
+     - serious
+     - 75 dB is budgeted at ff_hot with longer gain devices at no extra current.
+     - ``opamp_ac`` at ff_hot.
+   * - 4
+     - With EN the only reset and EN high while the supplies ramp, the synchroniser can come up set and READY can rise with a code made of random digits.
+     - serious
+     - An RSTN pin clears the sequencer and gates ``phasegen`` together with EN.
+     - ``startup``, supply-ramp run with EN high and RSTN released after the ramp. The sequencer bench that starts with every flop unknown is not built yet.
+   * - 5
+     - At ss_cold a comparator takes 28 to 36 ns at 1 mV overdrive, so a fixed transfer time could send the bottom plate to a stale level first.
+     - minor
+     - The transfer waits for both decisions, with a 30 ns floor and a 150 ns ceiling at which the held latch values count. The comparator is budgeted at 20 ns at ss_cold.
+     - ``settle`` at ss_cold, whose first residue lies 1 mV above a threshold.
+   * - 6
+     - The closed form of the memory term has the wrong sign on the Cp term and divides by the residue, which is zero at mid-scale.
+     - minor
+     - The model uses the explicit charge balance at X.
+     - ``model_match`` (not built yet).
+   * - 7
+     - The residue reaches 1.405 V, where the output PMOS may leave saturation at ss_cold, while the model carried one gain.
+     - minor
+     - ``opamp_ac`` also prints the gain at 0.4 V and 1.4 V, and the model takes the gain as a function of the output.
+     - ``opamp_ac`` at ss_cold. The model's use of it is not built yet.
+   * - 8
+     - With CLK running in power-down, about 60 sequencer flops would draw about 1.1 uA at ff_hot.
+     - minor
+     - The sequencer clock is gated by EN through a latch-based clock gate, and ``powerdown`` reports the leakage of the synthesized sequencer beside the analog current.
+     - ``powerdown`` at ff_hot. The sequencer leakage figure is not built yet.
+   * - 9
+     - A release just after a rising edge gives the longest time to the first code, and one just before it the shortest time to settle.
+     - minor
+     - ``startup`` releases at both points and reports the worse of each figure.
+     - ``startup`` at every corner.
+   * - 10
+     - The CI estimate left out ``model_match`` and the planted-fault reruns.
+     - minor
+     - Faults are aimed at short rows and the whole run is timed.
+     - The timed CI run in the README.
+   * - 11
+     - In power-down the ladder or a DAC switch left on draws current from VREFP, VCM or VREFN, which a bench reading only VDDA never sees.
+     - serious
+     - ``powerdown`` adds the magnitude of the average current at VREFP, VCM, VREFN and VIN to the VDDA current and holds the total to the power-down limit.
+     - ``powerdown`` at ff_hot, and the planted fault that leaves the ladder switches on.
