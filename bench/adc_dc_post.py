@@ -5,24 +5,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from meas import endpoint, waveform  # noqa: E402
+from meas import conversion, endpoint, waveform  # noqa: E402
 
 DIGITAL = ["sample", "done"] + [f"code{bit}" for bit in range(9, -1, -1)] + ["vin"]
-
-
-def conversions(times, values, threshold):
-    """(input at the end of sampling, code) for each sampling window that got a code."""
-    ends = waveform.crossings(times, values["sample"], threshold, rising=False)
-    dones = waveform.crossings(times, values["done"], threshold, rising=True)
-    bits = [values[f"code{bit}"] for bit in range(9, -1, -1)]
-    found = []
-    for end in ends:
-        later = [done for done in dones if done > end]
-        if not later or later[0] + 1e-6 > times[-1]:
-            continue
-        code = waveform.read_code(times, bits, later[0] + 1e-6, threshold)
-        found.append((waveform.value_at(times, values["vin"], end), code, later[0]))
-    return found
 
 
 def main(folder):
@@ -36,7 +21,7 @@ def main(folder):
 
     measured = [None] * len(ideal)
     done_times = []
-    for vin, code, done in conversions(times, values, vdd / 2):
+    for vin, code, done in conversion.conversions(times, values, vdd / 2):
         nearest = min(range(len(centres)), key=lambda index: abs(centres[index] - vin))
         if abs(centres[nearest] - vin) > 0.25 * lsb:
             raise SystemExit(f"sampled input {vin:.6f} V is no planned code centre")

@@ -1,4 +1,3 @@
-* Sequencer RTL under d_cosim, built by `make rtl`
 .subckt sequencer_cosim CLK EN RSTN HI LO SAMPLE FIRST CONV DONE READY
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDDA VSSA
 

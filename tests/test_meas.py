@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from meas import endpoint, waveform
+from meas import conversion, endpoint, settling, waveform
 
 
 # ENDPOINT FIT
@@ -124,3 +124,127 @@ def test_read_code_is_msb_first():
 def test_value_at_interpolates():
     assert waveform.value_at([0, 2], [0, 4], 0.5) == pytest.approx(1)
     assert math.isclose(waveform.value_at([0, 1, 1, 2], [0, 0, 1, 1], 1.5), 1)
+
+
+# SETTLING
+
+def test_settled_conversion_has_no_error():
+    slow = [0.1, 0.2, -0.1, 0.3]
+    assert settling.settling_errors(slow, slow, slow) == [0, 0, 0, 0]
+
+
+def test_unsettled_sample_moves_later_finals_once():
+    # Phase 1 ends 1 mV short. Phase 2 then settles fully 1 mV below the slow value,
+    # its own sample carries that on, and phase 3 settles fully 2 mV below.
+    slow = [0.1, 0.2, 0.3, 0.4]
+    sampled = [0.1, 0.199, 0.299, 0.398]
+    fast = [0.1, 0.199, 0.299, 0.398]
+    errors = settling.settling_errors(fast, sampled, slow)
+    assert errors == pytest.approx([0, -0.001, 0, 0], abs=1e-12)
+
+
+def test_error_is_signed_and_not_doubled():
+    slow = [0.1, 0.2, 0.3]
+    fast = [0.1, 0.2, 0.3 - 0.0005]
+    assert settling.settling_errors(fast, slow, slow)[2] == pytest.approx(-0.0005)
+    assert settling.settling_errors([0.1, 0.2 + 0.0003, 0.3], slow, slow)[1] == pytest.approx(0.0003)
+
+
+def test_p4_sample_is_not_transferred():
+    slow = [0.1, 0.2, 0.3]
+    sampled = [0.09, 0.2, 0.3]
+    assert settling.settling_errors(slow, sampled, slow) == pytest.approx([0, 0, 0])
+    assert settling.settling_errors(slow, sampled, slow, first_transferred=0)[1] == pytest.approx(0.01)
+
+
+def test_settling_lists_must_match():
+    with pytest.raises(ValueError):
+        settling.settling_errors([0.1, 0.2], [0.1], [0.1, 0.2])
+
+
+# CONVERSIONS AND STARTS
+
+def square(times, edges, high=1.8):
+    """A logic waveform that toggles at each time in edges, starting low."""
+    values = []
+    for t in times:
+        level = sum(1 for edge in edges if edge <= t) % 2
+        values.append(high * level)
+    return values
+
+
+def code_bits(times, changes):
+    """CODE bit waveforms, most significant first, from (time, code) changes."""
+    bits = []
+    for bit in range(9, -1, -1):
+        values = []
+        for t in times:
+            code = 0
+            for when, value in changes:
+                if when <= t:
+                    code = value
+            values.append(1.8 if code >> bit & 1 else 0.0)
+        bits.append(values)
+    return bits
+
+
+def table(times, **signals):
+    values = dict(signals)
+    for index, bit in enumerate(values.pop("bits")):
+        values[f"code{9 - index}"] = bit
+    return values
+
+
+GRID = [index * 0.1e-6 for index in range(2001)]
+
+
+def test_each_conversion_pairs_its_input_and_code():
+    sample = square(GRID, [0, 5e-6, 50e-6, 55e-6])
+    done = square(GRID, [40e-6, 42.5e-6, 90e-6, 92.5e-6])
+    vin = [0.5 if t < 30e-6 else 1.2 for t in GRID]
+    bits = code_bits(GRID, [(40e-6, 103), (90e-6, 817)])
+    found = conversion.conversions(GRID, table(GRID, sample=sample, done=done, vin=vin, bits=bits), 0.9)
+    assert [(round(v, 3), code) for v, code, _ in found] == [(0.5, 103), (1.2, 817)]
+
+
+def test_code_before_the_sample_ends_is_not_taken():
+    sample = square(GRID, [10e-6, 15e-6])
+    done = square(GRID, [5e-6, 7.5e-6, 60e-6, 62.5e-6])
+    bits = code_bits(GRID, [(5e-6, 1), (60e-6, 2)])
+    found = conversion.conversions(GRID, table(GRID, sample=sample, done=done, vin=[1.0] * len(GRID), bits=bits), 0.9)
+    assert [code for _, code, _ in found] == [2]
+
+
+def start_table(release, ready, codes):
+    en = square(GRID, [release])
+    rstn = [1.8] * len(GRID)
+    readiness = square(GRID, [ready])
+    dones = []
+    for index in range(len(codes)):
+        dones += [ready + 20e-6 * index, ready + 20e-6 * index + 2.5e-6]
+    done = square(GRID, dones)
+    bits = code_bits(GRID, [(ready + 20e-6 * index, code) for index, code in enumerate(codes)])
+    return table(GRID, en=en, rstn=rstn, ready=readiness, done=done, bits=bits)
+
+
+def test_start_time_and_first_code_error():
+    found = conversion.starts(GRID, start_table(10e-6, 45e-6, [500, 503, 501, 502]), 0.9)
+    assert found[0][0] == pytest.approx(35, abs=0.2)
+    assert found[0][1] == 500 - 502
+
+
+def test_ready_before_release_gives_a_negative_time():
+    values = start_table(50e-6, 60e-6, [500, 500, 500, 500])
+    values["ready"] = square(GRID, [20e-6])
+    values["done"] = square(GRID, [20e-6, 22e-6, 80e-6, 82e-6, 100e-6, 102e-6, 120e-6, 122e-6])
+    found = conversion.starts(GRID, values, 0.9)
+    assert found[0][0] < 0
+
+
+def test_start_without_four_codes_fails():
+    with pytest.raises(waveform.WaveformError):
+        conversion.starts(GRID, start_table(10e-6, 45e-6, [500, 503]), 0.9)
+    values = start_table(10e-6, 45e-6, [500, 503, 501, 502])
+    values["ready"] = [0.0] * len(GRID)
+    with pytest.raises(waveform.WaveformError):
+        conversion.starts(GRID, values, 0.9)

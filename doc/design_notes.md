@@ -1,0 +1,48 @@
+# Design notes
+
+Each entry is a failure met while bringing the first cut up, with its cause and the fix. Figures come from the block benches named in each section, at tt unless a corner is given.
+
+## Switched-capacitor stage
+
+- A standard-Vt transmission gate (NMOS 1/0.15, PMOS 2/0.15) at VCM measured 10 kohm at tt and 785 kohm at ss_cold, because at 0.9 V and 1.62 V both devices sit near threshold with body effect. All switches are now low-Vt (nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 2/0.35 or 5/0.35). The X-side gates measure 2.7 kohm at tt and 13 kohm at ss_cold with the 2 um PMOS, so the X-side and VCM switches take the 5 um PMOS.
+
+## Op-amp
+
+- The first gain bench drove INP inside the closed loop, so the figure included common-mode gain (83 dB at ss_cold against a true 69.8 dB). The bench now holds INP at VCM and closes the DC loop through a large inductor, as the converter does.
+- An undegenerated low-Vt pair gave 13 MHz GBW and 46 deg in the reset configuration. Slew and GBW together need a gm/ID near 6 /V, which the pair at a 0.9 V input cannot reach by inversion level without losing tail headroom at ss_cold. The pair now has res_high_po source degeneration, so GBW tracks R and C.
+- Wide single mirror devices ran 17 % above their ratio against the 2 um unit (narrow-width effect), giving 34 uA instead of 28. Mirrors now use nf fingers of 2 um each.
+- Gain was only 68 to 70 dB with short devices. A three-high stacked l=2 sink, a 4 um input pair and a 5.3 um mirror load raised it to 81 dB.
+- A larger mirror load or output PMOS added capacitance on the internal nodes and the ff_hot reset margin fell to 46 to 62 deg. The output PMOS stays at l=2, Rz rose to about 50 kohm and Cc to 0.72 pF.
+- A mirror W/L of 1.5 put the output-side load device near triode at ff_hot and cost 6.6 dB there. It is now 2.25.
+- The DC-feedback inductor resonates with C1 near 5 Hz. The loop sweeps start at 1 kHz and the DC gain is read at 10 mHz.
+
+## Bias and power-down
+
+- With INP tied to INN and no feedback, the op-amp's output drifted for tens of microseconds and its current never settled in the bias bench. The bench closes the op-amp as a follower, the configuration that follows a release.
+- Trapezoidal integration left a false step in the supply current at a PWL breakpoint. The bias and comparator benches use Gear integration.
+- A stack of long PMOS pull-ups in the first start-up circuit drew a sense current whose internal nodes took microseconds to settle (8 us). The start-up is now armed by a PMOS clamp in power-down and by a MIM capacitor from VDDA during a ramp, and draws no static current.
+- At ss_cold an injection from VBP held the core in a stuck state, and a low-Vt sense device disarmed the start-up before the core ran. The injection is now a source follower from VDDA with a standard-Vt sense device and a 200 fF arming capacitor.
+- The op-amp loads VBN with about 7 pF of gate, which 1 uA charges in about 4 us. A VBN boost of about 11 uA stops 20 mV short of the settled level and is off in power-down.
+- The first boost detector never switched off at ss_cold, because narrow devices did not ratio. The detector now copies the unit diode's geometry.
+- pfet_01v8_hvt at w=0.42 l=0.5 fails the model's parameter check at ss (negative Dsub and Pclm). That device is a standard-Vt PMOS.
+- Weak-inversion PMOS mirrors gave a unit-current sigma of 10.8 %. The PMOS are now w=1.5 l=6 in strong inversion, at 3.9 %.
+
+## Comparator and ladder
+
+- Without compensation the StrongARM kicked VO by 12 mV and decided wrongly at 1 mV. Each input now has a dummy device driven by STROBE, 1.8 um wide, which leaves under 0.2 mV at every corner.
+- A standard-Vt input pair hung metastable on the lower tap at tt, drawing 17 uA. The pair is low-Vt.
+- Minimum-length standard-Vt PMOS leaked 165 nA per comparator at ff_hot. They are now high-Vt, at 0.3 nA.
+
+## Phase generator
+
+- Mode bits delayed on separate lines glitched the OR-type decodes (T2X pulsed twice) at mode changes. The mode is now carried in a Gray code (SAMPLE 00, FIRST 01, CONV 11, idle 10), so one line changes at each edge.
+- The mode bits arrive after the clock edge and made T3CM glitch at the CONV to idle edge. The clock line carries about 1 ns more delay, so the mode bits reach every tap first.
+- About 550 minimum-length devices leaked 2 uA at ff_hot in power-down. The logic now runs from a gated supply through one high-Vt PMOS header, and each output has its own pull-down, for 45 nA.
+- Park and DAC opening came from the same tap and overlapped by 0.14 ns. The park term is delayed by two more inverters.
+- Inverters with l=20 gave NaN at ss_cold and a failed operating point. Delay stages are at most l=8.
+
+## Sequencer and benches
+
+- Icarus reported "time reversal" at ss_cold when ngspice backed off 46 ps after Icarus had advanced at 1 ps precision. The cosimulation module runs at 100 ps precision.
+- d_cosim does not survive ngspice's reset, so a deck that reran the converter after alterparam lost its sequencer. Each bench is now one transient: `settle` runs the same conversion at 400 kHz and then at 40 kHz, and `startup` makes its three starts one after another.
+- The whole converter took 17 minutes of CPU for the eleven conversions of `adc_dc` at tt with the default sparse solver. KLU takes about a tenth off.
