@@ -1,7 +1,7 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
-.PHONY: all rtl phasegen test clean
+.PHONY: all rtl phasegen blocks test clean
 
 all: rtl build/phasegen/phasegen.spice
 
@@ -20,6 +20,11 @@ phasegen:
 build/phasegen/phasegen.spice: scripts/phasegen_netlist.py scripts/phasegen.json
 	mkdir -p $(@D)
 	$(PYTHON) scripts/phasegen_netlist.py scripts/phasegen.json $@
+
+# BLOCK BRING-UP BENCHES AT TT
+blocks: all
+	signoff sim bench/blocks.toml comparator --corner tt --samples 0 --out build/signoff/blocks_comparator
+	signoff sim bench/blocks.toml phasegen --corner tt --samples 0 --out build/signoff/blocks_phasegen
 
 # TESTS
 test: all

@@ -27,7 +27,7 @@ vvin vin_src 0 pwl(
 + 207.5u {vcm-vref+881.5*vref/512} 207.7u {vcm-vref+973.5*vref/512} )
 rvin vin_src vin_board 1k
 
-* Device bypass halves the run time. At tt it moved one of the eleven adc_dc codes by 1 LSB against a run without it.
+* Device bypass cuts the run time by about 40 %. At tt it moved one of the eleven adc_dc codes by 1 LSB against a run without it.
 .option bypass=1
 
 .control

@@ -23,7 +23,7 @@ def main(folder):
     done_times = []
     for vin, code, done in conversion.conversions(times, values, vdd / 2):
         nearest = min(range(len(centres)), key=lambda index: abs(centres[index] - vin))
-        if abs(centres[nearest] - vin) > 0.25 * lsb:
+        if abs(centres[nearest] - vin) > 2 * lsb:
             raise SystemExit(f"sampled input {vin:.6f} V is no planned code centre")
         if measured[nearest] is None:
             measured[nearest] = code

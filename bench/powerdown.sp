@@ -17,19 +17,6 @@ rvin vin_src vin_board 1k
 set num_threads=1
 save i(vvdda_pin) i(vrefp_pin) i(vvcm_pin) i(vrefn_pin) i(vvin_pin)
 tran 50n 62.5u
-meas tran supply avg i(vvdda_pin) from=42.5u to=62.5u
-meas tran refp avg i(vrefp_pin) from=42.5u to=62.5u
-meas tran cm avg i(vvcm_pin) from=42.5u to=62.5u
-meas tran refn avg i(vrefn_pin) from=42.5u to=62.5u
-meas tran input avg i(vvin_pin) from=42.5u to=62.5u
-* Each pin counts by its magnitude, so current returned at one pin never cancels current drawn at another.
-let total = (abs(supply) + abs(refp) + abs(cm) + abs(refn) + abs(input)) * 1e9
-let vdda_na = supply * 1e9
-let reference_na = (abs(refp) + abs(cm) + abs(refn)) * 1e9
-let input_na = input * 1e9
-echo "analog_current_na = $&total"
-echo "vdda_current_na = $&vdda_na"
-echo "reference_current_na = $&reference_na"
-echo "input_current_na = $&input_na"
+wrdata powerdown.txt i(vvdda_pin) i(vrefp_pin) i(vvcm_pin) i(vrefn_pin) i(vvin_pin)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Time to the first code and its error against the fourth, for each start of a startup run."""
+"""Time to the first code of each start of a startup run, and its error against the settled code."""
 
 import os
 import sys

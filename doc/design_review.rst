@@ -65,5 +65,5 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 11
      - In power-down the ladder or a DAC switch left on draws current from VREFP, VCM or VREFN, which a bench reading only VDDA never sees.
      - serious
-     - ``powerdown`` adds the magnitude of the average current at VREFP, VCM, VREFN and VIN to the VDDA current and holds the total to the power-down limit.
+     - ``powerdown`` adds the average current that enters the macro at each of VREFP, VCM, VREFN and VIN to the VDDA current and holds the total to the power-down limit. Each pin counts on its own, so current that leaves through another pin never cancels a draw.
      - ``powerdown`` at ff_hot, and the planted fault that leaves the ladder switches on.

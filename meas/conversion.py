@@ -4,7 +4,11 @@ from meas import waveform
 
 
 def conversions(times, values, threshold):
-    """(input at the end of sampling, code) for each sampling window that got a code."""
+    """(input just before the end of sampling, code, time of DONE) for each sampling window that got a code.
+
+    The input is read 0.5 us before the sampling switches open, because the pin still
+    carries their switching transient at the instant itself.
+    """
     ends = waveform.crossings(times, values["sample"], threshold, rising=False)
     dones = waveform.crossings(times, values["done"], threshold, rising=True)
     bits = [values[f"code{bit}"] for bit in range(9, -1, -1)]
@@ -14,32 +18,37 @@ def conversions(times, values, threshold):
         if not later or later[0] + 1e-6 > times[-1]:
             continue
         code = waveform.read_code(times, bits, later[0] + 1e-6, threshold)
-        found.append((waveform.value_at(times, values["vin"], end), code, later[0]))
+        found.append((waveform.value_at(times, values["vin"], end - 0.5e-6), code, later[0]))
     return found
 
 
 def starts(times, values, threshold):
-    """(release to READY in us, first code minus fourth code) for each release."""
+    """(release to READY in us, first code minus settled code) for each release.
+
+    The settled code is the fourth code after the first release, so that start must run
+    for four codes and the later ones, on the same input, only to their first.
+    """
     enable = [min(a, b) for a, b in zip(values["en"], values["rstn"])]
     releases = waveform.crossings(times, enable, threshold, rising=True)
     stops = waveform.crossings(times, enable, threshold, rising=False) + [times[-1]]
     readies = waveform.crossings(times, values["ready"], threshold, rising=True)
     dones = waveform.crossings(times, values["done"], threshold, rising=True)
     bits = [values[f"code{bit}"] for bit in range(9, -1, -1)]
-    found = []
+    firsts = []
+    settled = None
     for release in releases:
         stop = min(t for t in stops if t > release)
         previous = max([t for t in stops if t < release], default=times[0])
         # READY rising while the macro is held off counts against this start.
         early = [t for t in readies if previous < t <= release]
         ready = early + [t for t in readies if release < t < stop]
-        if not ready:
+        if not ready or ready[0] + 1e-6 > times[-1]:
             raise waveform.WaveformError(f"READY never rises after the release at {release * 1e6:.3f} us")
         first = ready[0]
-        later = [t for t in dones if first + 1e-6 < t < stop]
-        if len(later) < 3:
-            raise waveform.WaveformError(f"fewer than four codes after the release at {release * 1e6:.3f} us")
-        first_code = waveform.read_code(times, bits, first + 1e-6, threshold)
-        fourth_code = waveform.read_code(times, bits, later[2] + 1e-6, threshold)
-        found.append(((first - release) * 1e6, first_code - fourth_code))
-    return found
+        firsts.append((first - release, waveform.read_code(times, bits, first + 1e-6, threshold)))
+        if settled is None:
+            later = [t for t in dones if first + 1e-6 < t < stop]
+            if len(later) < 3 or later[2] + 1e-6 > times[-1]:
+                raise waveform.WaveformError(f"fewer than four codes after the release at {release * 1e6:.3f} us")
+            settled = waveform.read_code(times, bits, later[2] + 1e-6, threshold)
+    return [(delay * 1e6, code - settled) for delay, code in firsts]

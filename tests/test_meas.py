@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from meas import conversion, endpoint, settling, waveform
+from meas import conversion, current, endpoint, settling, waveform
 
 
 # ENDPOINT FIT
@@ -241,6 +241,19 @@ def test_ready_before_release_gives_a_negative_time():
     assert found[0][0] < 0
 
 
+def test_later_starts_are_held_to_the_first_start_settled_code():
+    values = start_table(10e-6, 45e-6, [500, 503, 501, 502])
+    values["en"] = square(GRID, [10e-6, 110e-6, 130e-6])
+    values["ready"] = square(GRID, [45e-6, 110e-6, 160e-6])
+    values["done"] = square(GRID, [45e-6, 47e-6, 65e-6, 67e-6, 85e-6, 87e-6, 105e-6, 107e-6, 160e-6, 162e-6])
+    bits = code_bits(GRID, [(45e-6, 500), (65e-6, 503), (85e-6, 501), (105e-6, 502), (160e-6, 497)])
+    for index, bit in enumerate(bits):
+        values[f"code{9 - index}"] = bit
+    found = conversion.starts(GRID, values, 0.9)
+    assert [round(delay) for delay, _ in found] == [35, 30]
+    assert [error for _, error in found] == [-2, -5]
+
+
 def test_start_without_four_codes_fails():
     with pytest.raises(waveform.WaveformError):
         conversion.starts(GRID, start_table(10e-6, 45e-6, [500, 503]), 0.9)
@@ -248,3 +261,22 @@ def test_start_without_four_codes_fails():
     values["ready"] = [0.0] * len(GRID)
     with pytest.raises(waveform.WaveformError):
         conversion.starts(GRID, values, 0.9)
+
+
+# PIN CURRENTS
+
+def test_returned_current_does_not_cancel_a_draw():
+    # 5 uA drawn at VREFP leaves at VREFN, beside 300 nA from VDDA.
+    pins = {"vdda": 300e-9, "vrefp": 5e-6, "vrefn": -5e-6, "vcm": 0.0}
+    assert current.entering_current(pins) == pytest.approx(5.3e-6)
+
+
+def test_entering_current_in_either_order_and_sign():
+    assert current.entering_current({"a": 2e-9, "b": -7e-9}) == pytest.approx(2e-9)
+    assert current.entering_current({"a": -7e-9, "b": 2e-9}) == pytest.approx(2e-9)
+    assert current.entering_current({"a": 1e-9, "b": 1e-9}) == pytest.approx(2e-9)
+
+
+def test_no_pins_fails():
+    with pytest.raises(ValueError):
+        current.entering_current({})

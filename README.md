@@ -28,9 +28,52 @@ Chacyra is a 10-bit single-ended cyclic (algorithmic) ADC hard macro for a SKY13
 | top | `spice/chacyra.spice` | the analog top that joins the blocks |
 | sequencer | `rtl/sequencer.sv` | release synchroniser, frame counter, signed-digit sum, CODE, DONE, READY |
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | analog blocks, 1.62 to 1.98 V |
+| VDDD, VSSD | supply | sequencer, same level as VDDA |
+| VIN | input | 0.4 to 1.4 V, from at most 1 kohm |
+| VREFP, VREFN, VCM | input | 1.4 V, 0.4 V and 0.9 V, low impedance |
+| CLK | input | 400 kHz, 50 % duty |
+| RSTN | input | system reset, low active, asynchronous |
+| EN | input | converter enable, asynchronous, low for power-down |
+| CODE[9:0] | output | last code, straight binary |
+| DONE | output | one-clock pulse with each new code |
+| READY | output | high from the first valid code after a release until EN or RSTN falls |
+
+A conversion is a frame of 16 phases of 1.25 us. The input is sampled on C1 and C2 in P0 to P3 with the op-amp in unity-gain reset, C1 is flipped across the op-amp in P4, and P5 to P13 each double the residue and subtract the DAC level that the two comparators chose at the end of the phase before. The sequencer adds the ten signed digits and registers CODE on the rising edge that ends P15, 14 clocks (35 us) at most after a release.
+
 ## Results
 
-RESULTS_TABLE
+The table is the spec/table.md that `signoff run signoff/chacyra.toml` wrote in the fresh-clone CI run of 2026-12-23 (the run whose time is given below). Every transistor figure comes from the schematic netlists with junction areas and estimated wire loads, since no layout is drawn yet. The rows of the model and the sequencer's bench and flow are not built yet and stand in `signoff/pending`, as do the extracted-layout versions of the gain and settling rows.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Op-amp DC gain (extracted) | at least 72 | 77.413 | dB | ff_hot | 77.413 | 81.18 | met on the schematic |
+| Loop phase margin while amplifying, with the stage and comparator loads | at least 60 | 68.982 | deg | ff_hot | 68.982 | 87.26 | met on the schematic |
+| Residue error 1.0 us after each phase edge (extracted) | at most 0.5 | 0.4323 | LSB | ss_cold | 0.1061 | 0.4323 | met on the schematic |
+| Endpoint-fit error, 11 DC inputs from 5 to 95 % of range, typical | at most 2 | 0.8004 | LSB | tt | 0.8004 | 0.8004 | met on the schematic |
+| Endpoint-fit error, 11 DC inputs from 5 to 95 % of range | at most 2 | 1 | LSB | ff_hot | 0.6996 | 1 | met on the schematic |
+| Endpoint-fit error with device mismatch, 5 fixed seeds | at most 2 | 1.8004 | LSB | tt sample 5 | 0.8004 | 1.8004 | met on the schematic |
+| Analog supply current while converting | at most 60 | 32.351 | uA | tt | 32.351 | 32.351 | met on the schematic |
+| Analog supply current in power-down, fast corner at 85 C | at most 1000 | 633.36 | nA | ff_hot | 633.36 | 633.36 | met on the schematic |
+| Sequencer leakage in power-down, reported beside the analog current | no limit |  | nA |  |  |  | not measured (stretch) |
+| Analog supply current in power-down, typical at 85 C | at most 100 | 85.568 | nA | tt temp=85 | 85.568 | 85.568 | met on the schematic (stretch) |
+| Release to the first valid code, from zero bias, worst release phase | at most 40 | 34.981 | us | ss_cold | 34.98 | 34.981 | met on the schematic |
+| First code after release or power-up against the settled code | at most 1 | 1 | LSB | ss_cold | 0 | 1 | met on the schematic |
+| Release, or the end of a supply ramp, to every bias branch within 1 % of its settled current | at most 5 | 1.7611 | us | ss_cold | 1.3996 | 1.7611 | met on the schematic |
+| Worst INL over 40 capacitor-mismatch samples (model) | at most 1 |  | LSB |  |  |  | not measured |
+| Worst DNL over 40 capacitor-mismatch samples (model) | at most 0.75 |  | LSB |  |  |  | not measured |
+| SNDR, near-full-scale sine (model) | at least 58 |  | dB |  |  |  | not measured (stretch) |
+| Model codes against transistor codes on the same 11 DC inputs | at most 1 |  | LSB |  |  |  | not measured |
+| Self-checking RTL bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Self-checking RTL bench around the model: checks made | at least 1000 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 
 ## Use
 
@@ -45,6 +88,12 @@ One conversion run at the typical corner, which prints the code of each of the e
 
 ```
 signoff sim signoff/chacyra.toml adc_dc --corner tt --samples 0
+```
+
+The bring-up benches of the comparator and of phasegen, at tt:
+
+```
+make blocks
 ```
 
 The tests (the measurement code's pytest tests, then the whole sign-off run):
@@ -62,5 +111,7 @@ make test
 | `signoff` | the project's sign-off, run by `make test` and CI |
 | Python 3 with pytest | post-processing scripts and their tests |
 | GNU make | builds |
+
+The whole-converter benches `adc_dc` and `startup` run with ngspice's device bypass, which cuts their time by about 40 %. At tt it moved one of the eleven `adc_dc` codes by 1 LSB against a run without it and left the endpoint error unchanged. `settle`, `opamp_ac`, `bias` and `powerdown` run without it.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the expected verdict is SIGNOFF OPEN, and CI fails on SIGNOFF FAIL.

@@ -45,4 +45,8 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 
 - Icarus reported "time reversal" at ss_cold when ngspice backed off 46 ps after Icarus had advanced at 1 ps precision. The cosimulation module runs at 100 ps precision.
 - d_cosim does not survive ngspice's reset, so a deck that reran the converter after alterparam lost its sequencer. Each bench is now one transient: `settle` runs the same conversion at 400 kHz and then at 40 kHz, and `startup` makes its three starts one after another.
-- The whole converter took 17 minutes of CPU for the eleven conversions of `adc_dc` at tt with the default sparse solver. KLU takes about a tenth off.
+- The whole converter took 17 minutes of CPU for the eleven conversions of `adc_dc` at tt with the default sparse solver. KLU takes about a tenth off, and device bypass in `adc_dc` and `startup` about 40 % more. Bypass moved one of the eleven codes by 1 LSB at tt, so the benches that measure settling, gain and currents run without it.
+- XSPICE lowers trtol to 1 whenever d_cosim is present. Raising it back to 7 cut `adc_dc` from 10 to 6 minutes at tt, but changed the comparators' decisions on the 1 mV residue of `settle` and gave a 132 LSB first-code error in `startup`, so the default stays.
+- The first `settle` figure compared each residue of the 400 kHz conversion with the same phase of the 40 kHz one and read 12.7 LSB at P13 at tt. The difference doubles every phase, because each sample carries the previous phase's small difference forward, so the figure measured history rather than settling. The post now adds to each slow residue the difference that the fast conversion's own samples carried in (charge conservation at X), and reads 0.14 LSB at tt.
+- The first `powerdown` figure added the magnitudes of the pin currents, which counts the ladder's current twice (in at VREFP and out at VREFN). It now adds the current that enters at each pin.
+- `startup` first ran three starts of four codes each (322 us of transient). The later starts now run to their first code only and are held to the settled code of the first start, on the same input, which takes the run to 199 us.
