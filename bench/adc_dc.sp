@@ -33,7 +33,7 @@ rvin vin_src vin_board 1k
 .control
 set num_threads=1
 save v(sample) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) i(vvdda_pin)
-tran 50n 245u
+tran 50n 239.5u
 wrdata adc_dc_supply.txt i(vvdda_pin)
 linearize v(sample) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin)
 wrdata adc_dc_digital.txt v(sample) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin)

@@ -50,3 +50,4 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - The first `settle` figure compared each residue of the 400 kHz conversion with the same phase of the 40 kHz one and read 12.7 LSB at P13 at tt. The difference doubles every phase, because each sample carries the previous phase's small difference forward, so the figure measured history rather than settling. The post now adds to each slow residue the difference that the fast conversion's own samples carried in (charge conservation at X), and reads 0.14 LSB at tt.
 - The first `powerdown` figure added the magnitudes of the pin currents, which counts the ladder's current twice (in at VREFP and out at VREFN). It now adds the current that enters at each pin.
 - `startup` first ran three starts of four codes each (322 us of transient). The later starts now run to their first code only and are held to the settled code of the first start, on the same input, which takes the run to 199 us.
+- The first planted fault for the endpoint row swapped VREFP and VREFN on the DAC switches. It was caught, but the railing converter took 12 minutes to simulate and pushed CI past 30 minutes, so the planted fault is now a C3 that lost one of its four units, which keeps the residue in range. `adc_dc` also stops 2 us after its last code.
