@@ -67,3 +67,14 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - ``powerdown`` adds the average current that enters the macro at each of VREFP, VCM, VREFN and VIN to the VDDA current and holds the total to the power-down limit. Each pin counts on its own, so current that leaves through another pin never cancels a draw.
      - ``powerdown`` at ff_hot, and the planted fault that leaves the ladder switches on.
+
+Results of the covering runs
+----------------------------
+
+The figures below come from the fresh-clone CI run of 2026-12-23, on the schematic netlists with junction areas and estimated wire loads. The runs on the extracted core wait for the layout.
+
+- Finding 1: ``settle`` at ss_cold reads 0.432 LSB against the 0.5 LSB limit, with the first residue 1 mV above the upper threshold.
+- Finding 2: ``opamp_ac`` at ss_cold gives 87.3 deg in the reset configuration. The lowest margin of any corner is 69.0 deg, at ff_hot in the same configuration.
+- Finding 3: ``opamp_ac`` at ff_hot gives 77.4 dB.
+- Finding 4: the supply-ramp start of ``startup`` at tt gives its first code 34.98 us after RSTN rises, equal to the settled code, and READY stays low through the ramp.
+- Finding 11: ``powerdown`` at ff_hot reads 633 nA, of which the reference and input pins carry under 1 pA. With the ladder switches tied on, the planted fault raises the total to 6185 nA at the same corner (5552 nA of it entering at VREFP) while the VDDA current alone stays at 633 nA, and the ``faults`` check shows that the row catches it.

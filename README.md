@@ -75,7 +75,7 @@ The table is the spec/table.md that `signoff run signoff/chacyra.toml` wrote in 
 | Worst hold slack over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 
-A whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores) took 31.1 minutes: 20.2 for the benches and 10.9 for the planted faults, against the 30-minute aim.
+A whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores) took 32.4 minutes: 21.2 for the benches and 11.2 for the planted faults, so it misses the 30-minute aim, which stands in `signoff/pending`. The longest single runs are `adc_dc` (about 11 minutes a corner or sample) and `startup` (about 8).
 
 ## Use
 
