@@ -47,6 +47,9 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - d_cosim does not survive ngspice's reset, so a deck that reran the converter after alterparam lost its sequencer. Each bench is now one transient: `settle` runs the same conversion at 400 kHz and then at 40 kHz, and `startup` makes its three starts one after another.
 - The whole converter took 17 minutes of CPU for the eleven conversions of `adc_dc` at tt with the default sparse solver. KLU takes about a tenth off, and device bypass in `adc_dc` and `startup` about 40 % more. Bypass moved one of the eleven codes by 1 LSB at tt, so the benches that measure settling, gain and currents run without it.
 - XSPICE lowers trtol to 1 whenever d_cosim is present. Raising it back to 7 cut `adc_dc` from 10 to 6 minutes at tt, but changed the comparators' decisions on the 1 mV residue of `settle` and gave a 132 LSB first-code error in `startup`, so the default stays.
+- The first single-transient `settle` deck switched its clock from 400 kHz to 40 kHz with a behavioural source on `time`, and the transient never started ("Too many iterations without convergence" after repeated gmin and source stepping). The clock is now two pulse sources in series, the fast one stopped after 15 pulses by its pulse count.
+- `adc_dc` read VIN at the instant its sampling switches open, where the pin still carries their switching transient through the 1 kohm source, and in one run the value fell 0.4 LSB from its planned code centre, which the post refused. The input is now read 0.5 us before the end of sampling, and a planned input is matched within 2 LSB (the planned inputs lie about 90 LSB apart).
+- With KLU the comparator bring-up bench stopped at 4.5 us with "Timestep too small" on a StrongARM internal node. The bring-up configuration (`bench/blocks.toml`) keeps the default solver; the sign-off benches run with KLU and passed at every corner and sample.
 - The first `settle` figure compared each residue of the 400 kHz conversion with the same phase of the 40 kHz one and read 12.7 LSB at P13 at tt. The difference doubles every phase, because each sample carries the previous phase's small difference forward, so the figure measured history rather than settling. The post now adds to each slow residue the difference that the fast conversion's own samples carried in (charge conservation at X), and reads 0.14 LSB at tt.
 - The first `powerdown` figure added the magnitudes of the pin currents, which counts the ladder's current twice (in at VREFP and out at VREFN). It now adds the current that enters at each pin.
 - `startup` first ran three starts of four codes each (322 us of transient). The later starts now run to their first code only and are held to the settled code of the first start, on the same input, which takes the run to 199 us.
