@@ -1,6 +1,5 @@
 opamp_ac: op-amp open-loop gain and loop phase margin in the residue stage
-.include spice/opamp.spice
-.include spice/scstage.spice
+.include spice/core.spice
 .include spice/comparator.spice
 .include spice/bias.spice
 
@@ -26,12 +25,11 @@ rth_lo TH_LO_SRC VTH_LO 10k
 * SAMPLING RESET
 * RST, B1IN, T2X, B2IN, T3CM and B3M closed, so VO is shorted to X with C1 and C2 on VIN.
 xbias_r VBN_R VBP_R VSSA VDDA VDDA VSSA bias
-xopamp_r VCM X_R OUT_R VBN_R VDDA VSSA opamp
 vinj_r VO_R OUT_R dc 0 ac 0
 iinj_r 0 OUT_R dc 0 ac 0
-xstage_r VIN VREFP VCM VREFN X_R VO_R
+xcore_r VIN VREFP VCM VREFN X_R OUT_R VO_R
 + VDDA VDDA VSSA VDDA VSSA VDDA VSSA VSSA VSSA VSSA
-+ VSSA VDDA VSSA VSSA VDDA VSSA VDDA VSSA scstage
++ VSSA VDDA VSSA VSSA VDDA VSSA VBN_R VDDA VSSA core
 xcomp_hi_r VO_R VTH_HI VSSA HI_R HIB_R VALID_HI_R VDDA VSSA comparator
 xcomp_lo_r VO_R VTH_LO VSSA LO_R LOB_R VALID_LO_R VDDA VSSA comparator
 
@@ -39,13 +37,11 @@ xcomp_lo_r VO_R VTH_LO VSSA LO_R LOB_R VALID_LO_R VDDA VSSA comparator
 * B1VO, T2X, B2M, T3CM and B3VO closed. The inductor only sets the DC level of the floating
 * summing node, and vshift moves VO away from X for the gain at the ends of the swing.
 xbias_a VBN_A VBP_A VSSA VDDA VDDA VSSA bias
-vinp_a INP_A VCM dc 0 ac 0
-xopamp_a INP_A X_A OUT_A VBN_A VDDA VSSA opamp
 vinj_a VO_A OUT_A dc 0 ac 0
 iinj_a 0 OUT_A dc 0 ac 0
-xstage_a VIN VREFP VCM VREFN X_A VO_A
+xcore_a VIN VREFP VCM VREFN X_A OUT_A VO_A
 + VSSA VSSA VDDA VDDA VSSA VSSA VSSA VSSA VDDA VSSA
-+ VSSA VDDA VDDA VSSA VSSA VSSA VDDA VSSA scstage
++ VSSA VDDA VDDA VSSA VSSA VSSA VBN_A VDDA VSSA core
 xcomp_hi_a VO_A VTH_HI VSSA HI_A HIB_A VALID_HI_A VDDA VSSA comparator
 xcomp_lo_a VO_A VTH_LO VSSA LO_A LOB_A VALID_LO_A VDDA VSSA comparator
 lfb_a VO_A FB_A 1e9
@@ -53,7 +49,7 @@ vshift_a FB_A X_A dc 0 ac 0
 
 .control
 set num_threads=1
-save v(OUT_R) v(VO_R) vinj_r#branch v(OUT_A) v(VO_A) vinj_a#branch v(INP_A) v(X_A)
+save v(OUT_R) v(VO_R) vinj_r#branch v(OUT_A) v(VO_A) vinj_a#branch v(X_A)
 
 * LOOP GAIN, TIAN INJECTION
 * The sweep starts above the resonance of the DC inductor with C1, where the amplifying loop has a notch.
@@ -104,26 +100,25 @@ if (k gt 0) and (k lt length(above))
 end
 
 * UNITY-GAIN FREQUENCY
-alter iinj_r acmag=0
-alter iinj_a acmag=0
-alter vinp_a acmag=1
-ac dec 40 1k 1g
-let f = real(frequency)
-let gdb = db(v(OUT_A)/(v(INP_A)-v(X_A)))
-let above = gdb gt 0
-let k = mean(above)*length(above)
-if (k gt 0) and (k lt length(above))
-  if mean(above[0,k-1]) eq 1
-    let w = gdb[k-1]/(gdb[k-1]-gdb[k])
-    let gbw = exp(ln(f[k-1])+w*(ln(f[k])-ln(f[k-1])))/1e6
-    set gbw_mhz = $&gbw
-  end
+* From the voltage injection, since INP is held at VCM inside the core and only X moves.
+* Above about 100 MHz the stage's capacitive feedthrough lifts the ratio again, so the first crossing is taken.
+let gdb = db(ac1.v(OUT_A)/ac1.v(X_A))
+let k = 0
+let last = length(gdb) - 1
+while (k lt last) and (gdb[k] gt 0)
+  let k = k + 1
+end
+if (k gt 0) and (gdb[k] le 0)
+  let w = gdb[k-1]/(gdb[k-1]-gdb[k])
+  let gbw = exp(ln(f[k-1])+w*(ln(f[k])-ln(f[k-1])))/1e6
+  set gbw_mhz = $&gbw
 end
 
 * DC GAIN
 * Driven through the DC loop, so INP stays at VCM and X moves only by VO/A as in the converter.
 * Driving INP instead would add the common-mode gain of the stage to the figure.
-alter vinp_a acmag=0
+alter iinj_r acmag=0
+alter iinj_a acmag=0
 alter vshift_a acmag=1
 ac dec 10 10m 20m
 let gain = db(v(OUT_A)/v(X_A))[0]

@@ -1,7 +1,6 @@
 .include bias.spice
 .include powerdown.spice
-.include opamp.spice
-.include scstage.spice
+.include core.spice
 .include ladder.spice
 .include comparator.spice
 .include phasegen.spice
@@ -13,8 +12,7 @@ xbias VBN VBP PD PDB VDDA VSSA bias
 xpowerdown EN RSTN PD PDB VBN VBP VDDA VSSA powerdown
 
 * RESIDUE STAGE
-xopamp VCM X VO VBN VDDA VSSA opamp
-xstage VIN VREFP VCM VREFN X VO RST B1IN B1VO T2X T2CM B2IN B2VO B2P B2M B2N T3X T3CM B3VO B3P B3M B3N VDDA VSSA scstage
+xcore VIN VREFP VCM VREFN X VO VO RST B1IN B1VO T2X T2CM B2IN B2VO B2P B2M B2N T3X T3CM B3VO B3P B3M B3N VBN VDDA VSSA core
 
 * DECISION
 xladder VREFP VREFN VTH_HI VTH_LO PD PDB VDDA VSSA ladder
