@@ -1,9 +1,10 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all rtl phasegen blocks test clean
+.PHONY: all rtl layout blocks test clean
 
-all: rtl build/phasegen/phasegen.spice
+all: rtl layout
 
 # SEQUENCER UNDER D_COSIM
 rtl: build/rtl/sequencer_cosim.vvp
@@ -12,14 +13,12 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s sequencer_cosim -o $@ $^
 
-# PHASEGEN NETLIST
-# The committed netlist is rewritten by 'make phasegen'; sign-off compares it with a fresh build.
-phasegen:
-	$(PYTHON) scripts/phasegen_netlist.py scripts/phasegen.json spice/phasegen.spice
+# DRAWN CORE
+layout: build/gds/core.gds
 
-build/phasegen/phasegen.spice: scripts/phasegen_netlist.py scripts/phasegen.json
+build/gds/core.gds: layout/core.py
 	mkdir -p $(@D)
-	$(PYTHON) scripts/phasegen_netlist.py scripts/phasegen.json $@
+	$(KLAYOUT_PYTHON) layout/core.py $@
 
 # BLOCK BRING-UP BENCHES AT TT
 blocks: all

@@ -27,9 +27,6 @@ vvin vin_src 0 pwl(
 + 207.5u {vcm-vref+881.5*vref/512} 207.7u {vcm-vref+973.5*vref/512} )
 rvin vin_src vin_board 1k
 
-* Device bypass cuts the run time by about 40 %. At tt it moved one of the eleven adc_dc codes by 1 LSB against a run without it.
-.option bypass=1
-
 .control
 set num_threads=1
 save v(sample) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) i(vvdda_pin)

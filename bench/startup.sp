@@ -16,9 +16,6 @@ rrstn rstn_src RSTN 1k
 vvin vin_src 0 {vcm+0.37*vref}
 rvin vin_src vin_board 1k
 
-* Device bypass cuts the run time by about 40 %. At tt it moved one of the eleven adc_dc codes by 1 LSB against a run without it.
-.option bypass=1
-
 .control
 set num_threads=1
 save v(en) v(rstn) v(ready) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
