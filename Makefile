@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all rtl layout blocks test clean
+.PHONY: all rtl layout blocks crossings test clean
 
 all: rtl layout
 
@@ -25,9 +25,21 @@ blocks: all
 	signoff sim bench/blocks.toml comparator --corner tt --samples 0 --out build/signoff/blocks_comparator
 	signoff sim bench/blocks.toml phasegen --corner tt --samples 0 --out build/signoff/blocks_phasegen
 
+# CROSSINGS
+# Each block's shortest bench at the crossings of the supply, temperature and passive ranges.
+CROSSINGS = ss_cold_high_supply ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES = bias opamp_ac comparator phasegen settle
+
+crossings: all
+	for corner in $(CROSSINGS); do \
+	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    --out build/signoff/crossings_$$corner > build/crossings_$$corner.txt 2>&1 || exit 1; \
+	done
+
 # TESTS
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run signoff/chacyra.toml
 
 clean:

@@ -7,22 +7,32 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meas import settling, waveform  # noqa: E402
 
-NAMES = ["clk", "sample", "vo"]
+NAMES = ["clk", "rst", "vo"]
+PHASES = 10  # P4 to P13
 
 
-def phase_edges(times, values, frame, threshold):
-    """Clock edges that start P4 to P14 of one frame."""
-    ends = waveform.crossings(times, values["sample"], threshold, rising=False)
-    if len(ends) <= frame:
-        raise SystemExit(f"sampling phase {frame + 1} never ends")
+def conversion_edges(times, values, threshold):
+    """Clock edges from the start of P4 to the end of P13, for each conversion.
+
+    P4 starts at the clock edge that ends the sampling reset, which is the last clock edge
+    before the reset switch opens.
+    """
+    starts = waveform.crossings(times, values["rst"], threshold, rising=True)
+    ends = [end for end in waveform.crossings(times, values["rst"], threshold, rising=False)
+            if starts and end > starts[0]]
     edges = sorted(waveform.crossings(times, values["clk"], threshold, True)
                    + waveform.crossings(times, values["clk"], threshold, False))
-    first = max(edge for edge in edges if edge < ends[frame])
-    start = edges.index(first)
-    phases = edges[start:start + 11]
-    if len(phases) < 11:
-        raise SystemExit(f"conversion {frame + 1} is cut short")
-    return phases
+    found = []
+    for end in ends:
+        before = [edge for edge in edges if edge < end]
+        if not before:
+            raise SystemExit(f"no clock edge before the reset opens at {end * 1e6:.3f} us")
+        start = edges.index(before[-1])
+        phases = edges[start:start + PHASES + 1]
+        if len(phases) < PHASES + 1:
+            raise SystemExit(f"the conversion from {before[-1] * 1e6:.3f} us is cut short")
+        found.append(phases)
+    return found
 
 
 def main(folder):
@@ -30,17 +40,16 @@ def main(folder):
     vref = float(os.environ["SIGNOFF_VREF"])
     lsb = 2 * vref / 1024
     times, values = waveform.read_wrdata(os.path.join(folder, "settle.txt"), NAMES)
-    fast_edges = phase_edges(times, values, 0, vdd / 2)
-    slow_edges = phase_edges(times, values, 1, vdd / 2)
-    half = fast_edges[1] - fast_edges[0]
-    slow_half = slow_edges[1] - slow_edges[0]
-    fast = [waveform.value_at(times, values["vo"], edge + 0.8 * half) for edge in fast_edges[:10]]
-    sampled = [waveform.value_at(times, values["vo"], edge - 2e-9) for edge in fast_edges[1:11]]
-    slow = [waveform.value_at(times, values["vo"], edge + 0.96 * slow_half) for edge in slow_edges[:10]]
-    errors = [abs(error) / lsb for error in settling.settling_errors(fast, sampled, slow)]
-    for index, error in enumerate(errors):
-        print(f"error_p{index + 4:02d}_lsb = {error:.4f}")
-    print(f"error_lsb = {max(errors):.4f}")
+    conversions = conversion_edges(times, values, vdd / 2)
+    if len(conversions) != 2:
+        raise SystemExit(f"expected two conversions, found {len(conversions)}")
+    worst = 0.0
+    for number, edges in enumerate(conversions, 1):
+        errors = settling.phase_errors(times, values["vo"], edges)
+        for phase, error in enumerate(errors, 4):
+            print(f"error_c{number}_p{phase:02d}_lsb = {error / lsb:.4f}")
+        worst = max(worst, max(abs(error) for error in errors) / lsb)
+    print(f"error_lsb = {worst:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding below came with a failing case worked by hand, and the plan was changed as stated. A second reading of the plan added the last row. The runs named in the last column are the ones that must show the fix, and a run that belongs to a part not built yet is marked so and stands in the pending list.
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding below came with a failing case worked by hand, and the plan was changed as stated. Rows 1 to 10 come from that review. Rows 11 to 23 come from the review of the first transistor-level version, which read its netlists, benches and waveforms, reran its CI and simulated held-out cases. Row 24 came from a second reading of the plan. The runs named in the last column are the ones that must show the fix, and a run that belongs to a part not built yet is marked so and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +63,76 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Faults are aimed at short rows and the whole run is timed.
      - The timed CI run in the README.
    * - 11
+     - ``adc_dc`` at tt with ngspice's device bypass gave code 235 for the input at the centre of code 236. Without bypass it gave 236 at the default reltol and at reltol 1e-4.
+     - serious
+     - No bench uses device bypass, and each converter bench records the tolerance check that shows its figure converged.
+     - ``adc_dc`` and ``settle`` at tt at a tenth of the kept reltol (design notes, Benches).
+   * - 12
+     - The settling figure added each sample's shortfall once to the later final values, but an unsettled phase leaves X at minus the feedback factor times the error and the leaving capacitor takes that charge along, so the carried error is about 1.45 times the shortfall.
+     - serious
+     - ``settle`` reads each residue 1.0 us after its edge against the end of the same phase in conversions clocked at 100 kHz, where every phase settles fully. No bookkeeping is left.
+     - ``settle`` at ss_cold.
+   * - 13
+     - The mode bits had to lead the clock taps of ``phasegen`` by about 1 ns, which the synthesized sequencer's clock-to-output delay with its clock gate reaches at ss_cold. The decodes then glitch (T2X pulsed twice in the first cut).
+     - serious
+     - The sequencer launches each mode on the falling edge before it, and ``phasegen`` retimes SAMPLE, FIRST and CONV on the rising edge in its own flops.
+     - The ``phasegen`` bench at every corner with the mode bits 3 ns late.
+   * - 14
+     - The whole CI took 25.8 to 32.4 minutes before the core, the model and the flow existed. ``phasegen`` held 517 of about 850 devices, and the planted C3 fault reran ``adc_dc``.
+     - serious
+     - A hand-written ``phasegen``, faults aimed at rows with few runs, and only the slower-settling release of ``startup`` runs to its fourth code.
+     - The timed fresh-clone CI run in the README.
+   * - 15
+     - A C3 unit missing from ``scstage.spice`` would leave the drawn array, and so the extracted core that every bench reads, unchanged, so the first version's circuit fault stops being caught once the core is drawn.
+     - serious
+     - The C3 fault gives way to a layout fault (a C2 unit wired into C3 in the array), caught by the core's LVS. The model's circuit fault (the upper comparator on the 7/8 tap) comes with the model.
+     - The faults check of ``signoff/core.toml``. The model fault is not built yet.
+   * - 16
+     - ``powerdown`` read 633 nA at ff_hot against the plan's 300 nA, with the cause not simulated.
+     - minor
+     - Each block's power-down current is measured alone, and the largest leakages are stopped.
+     - ``powerdown_blocks`` and ``powerdown`` at ff_hot.
+   * - 17
+     - Only ``scstage`` carried estimated wire loads.
+     - minor
+     - Every block that stays schematic carries estimated loads on its long nets, and the drawn core carries its extracted ones.
+     - Every bench.
+   * - 18
+     - Mismatch sample 5 read 1.80 LSB against 2, with codes 50 and 144 for the inputs at the centres of codes 51 and 143, cause unknown.
+     - minor
+     - A run with inputs stepped finely between codes 40 and 150 at that sample, and a mend if the cause is a circuit effect.
+     - ``adc_dc`` at tt with mismatch, and the fine run in the design notes.
+   * - 19
+     - ``startup_code`` is exactly 1 LSB at ss_cold with an input 0.4 LSB from a code edge, which says little about the first conversion's real shift.
+     - minor
+     - ``startup`` also reports the shift of the first held input against the settled one in LSB.
+     - ``startup`` at every corner.
+   * - 20
+     - The CI estimate counted the C3 fault's rerun nowhere, ``startup`` at 3 minutes, ``adc_dc`` at 5 minutes and ``phasegen`` at 150 devices.
+     - minor
+     - The plan's CI table counts 168 CPU minutes, and only one release of ``startup`` runs to its fourth code.
+     - The timed fresh-clone CI run in the README.
+   * - 21
+     - ``settle`` never exercised the decision wait nor the largest rising step, because a 1 mV decision is in before the transfer floor at ss_cold and a first residue above the upper threshold gives only the largest falling step.
+     - minor
+     - ``settle`` converts twice, 1 mV above the upper threshold and 1 mV below the lower one, and the ``phasegen`` bench drives VALID past the floor and past the ceiling.
+     - ``settle`` and the ``phasegen`` bench at ss_cold.
+   * - 22
+     - P5 starts on a falling edge inside the FIRST clock, so a ``phasegen`` that held P4's connections through the clock would leave C2 floating and never apply d1. A strobe enabled by the incoming mode would miss d10.
+     - minor
+     - FIRST is one whole clock whose low half is the first transfer, and each strobe is enabled by the outgoing mode.
+     - ``settle``, which records every phase of two conversions.
+   * - 23
+     - Decoded straight from the retimed SAMPLE bit, the reset switch and the VIN bottom plates would open together before the top-plate tap, which loses bottom-plate sampling of VIN.
+     - minor
+     - Every switch that changes at an edge does so at its own tap, the reset and X-side plates before the VIN bottom plates.
+     - The ``phasegen`` bench at every corner.
+   * - 24
      - In power-down the ladder or a DAC switch left on draws current from VREFP, VCM or VREFN, which a bench reading only VDDA never sees.
      - serious
      - ``powerdown`` adds the average current that enters the macro at each of VREFP, VCM, VREFN and VIN to the VDDA current and holds the total to the power-down limit. Each pin counts on its own, so current that leaves through another pin never cancels a draw.
      - ``powerdown`` at ff_hot, and the planted fault that leaves the ladder switches on.
+
 
 Results of the covering runs
 ----------------------------
@@ -77,4 +143,4 @@ The figures below come from the fresh-clone CI run of 2026-12-23, on the schemat
 - Finding 2: ``opamp_ac`` at ss_cold gives 87.3 deg in the reset configuration. The lowest margin of any corner is 69.0 deg, at ff_hot in the same configuration.
 - Finding 3: ``opamp_ac`` at ff_hot gives 77.4 dB.
 - Finding 4: the supply-ramp start of ``startup`` at tt gives its first code 34.98 us after RSTN rises, equal to the settled code, and READY stays low through the ramp.
-- Finding 11: ``powerdown`` at ff_hot reads 633 nA, of which the reference and input pins carry under 1 pA. With the ladder switches tied on, the planted fault raises the total to 6185 nA at the same corner (5552 nA of it entering at VREFP) while the VDDA current alone stays at 633 nA, and the ``faults`` check shows that the row catches it.
+- Finding 24: ``powerdown`` at ff_hot reads 633 nA, of which the reference and input pins carry under 1 pA. With the ladder switches tied on, the planted fault raises the total to 6185 nA at the same corner (5552 nA of it entering at VREFP) while the VDDA current alone stays at 633 nA, and the ``faults`` check shows that the row catches it.

@@ -52,3 +52,47 @@ def starts(times, values, threshold):
                 raise waveform.WaveformError(f"fewer than four codes after the release at {release * 1e6:.3f} us")
             settled = waveform.read_code(times, bits, later[2] + 1e-6, threshold)
     return [(delay * 1e6, code - settled) for delay, code in firsts]
+
+
+def held_samples(times, values, threshold, guard=5e-9):
+    """(time, VO) of the input held in P4 of every conversion, read just before P4 ends.
+
+    P4 starts at the last clock edge before the reset switch opens and ends at the next one.
+    """
+    edges = sorted(waveform.crossings(times, values["clk"], threshold, True)
+                   + waveform.crossings(times, values["clk"], threshold, False))
+    found = []
+    for opening in waveform.crossings(times, values["rst"], threshold, rising=False):
+        before = [edge for edge in edges if edge < opening]
+        after = [edge for edge in edges if edge > opening]
+        if not before or not after:
+            continue
+        end = after[0]
+        found.append((end, waveform.value_at(times, values["vo"], end - guard)))
+    return found
+
+
+def first_sample_shifts(times, values, threshold):
+    """First held input after each release minus the settled one, in volts.
+
+    The settled sample is the fourth after the first release, as for the codes in starts().
+    """
+    enable = [min(a, b) for a, b in zip(values["en"], values["rstn"])]
+    releases = waveform.crossings(times, enable, threshold, rising=True)
+    stops = waveform.crossings(times, enable, threshold, rising=False) + [times[-1]]
+    samples = held_samples(times, values, threshold)
+    shifts = []
+    settled = None
+    for release in releases:
+        stop = min(t for t in stops if t > release)
+        inside = [vo for t, vo in samples if release < t < stop]
+        if not inside:
+            raise waveform.WaveformError(f"no conversion after the release at {release * 1e6:.3f} us")
+        if settled is None:
+            if len(inside) < 4:
+                raise waveform.WaveformError(f"fewer than four conversions after the release at {release * 1e6:.3f} us")
+            settled = inside[3]
+        shifts.append(inside[0] - settled)
+    if not shifts:
+        raise waveform.WaveformError("no release")
+    return shifts

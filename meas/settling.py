@@ -1,22 +1,28 @@
-"""Residue settling of the cyclic stage against a slowly clocked copy of the same conversion."""
+"""Residue settling read directly from a slowly clocked conversion."""
+
+from meas import waveform
 
 
-def settling_errors(fast, sampled, slow, first_transferred=1):
-    """Error of each phase against the final value that the fast conversion itself would reach.
+class SettlingError(ValueError):
+    pass
 
-    fast[k] is VO 1.0 us into phase k, sampled[k] VO as the next phase starts, and slow[k]
-    the settled VO of the same phase in the slow conversion. The fast and slow conversions
-    part by whatever each sampling capacitor took away unsettled, and charge conservation
-    at X adds that difference to every later final value: C1 keeps its charge, and the
-    transferring capacitor, equal to C1, adds its sample. The sample taken in P4 is never
-    transferred, because P5 transfers the input held on C2.
+
+def phase_errors(times, vo, edges, delay=1.0e-6, guard=5e-9):
+    """Error of each phase: VO at `delay` after its starting edge minus VO `guard` before the next edge.
+
+    `edges` are the clock edges that start each phase, followed by the edge that ends the last
+    one, so n phases need n + 1 edges. The clock must be slow enough that every phase settles
+    fully before it ends, which makes the end of the phase its own final value.
     """
-    if not len(fast) == len(sampled) == len(slow):
-        raise ValueError("the phase lists differ in length")
+    if len(edges) < 2:
+        raise SettlingError("a phase needs a starting and an ending edge")
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise SettlingError("the edges are not in time order")
+    if edges[0] < times[0] or edges[-1] > times[-1]:
+        raise SettlingError("an edge lies outside the waveform")
     errors = []
-    offset = 0.0
-    for phase in range(len(fast)):
-        errors.append(fast[phase] - (slow[phase] + offset))
-        if phase >= first_transferred:
-            offset += sampled[phase] - slow[phase]
+    for start, stop in zip(edges, edges[1:]):
+        if stop - guard <= start + delay:
+            raise SettlingError(f"the phase at {start * 1e6:.3f} us ends before {delay * 1e6:.2f} us")
+        errors.append(waveform.value_at(times, vo, start + delay) - waveform.value_at(times, vo, stop - guard))
     return errors

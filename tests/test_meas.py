@@ -128,38 +128,56 @@ def test_value_at_interpolates():
 
 # SETTLING
 
-def test_settled_conversion_has_no_error():
-    slow = [0.1, 0.2, -0.1, 0.3]
-    assert settling.settling_errors(slow, slow, slow) == [0, 0, 0, 0]
+def exponential_phases(finals, steps, tau, phase=5e-6, points=2000):
+    """VO of phases that each start at finals[k] - steps[k] and decay towards finals[k]."""
+    times, values = [], []
+    for index, (final, step) in enumerate(zip(finals, steps)):
+        start = index * phase
+        for point in range(points):
+            t = point * phase / points
+            times.append(start + t)
+            values.append(final - step * math.exp(-t / tau))
+    times.append(len(finals) * phase)
+    values.append(finals[-1])
+    edges = [index * phase for index in range(len(finals) + 1)]
+    return times, values, edges
 
 
-def test_unsettled_sample_moves_later_finals_once():
-    # Phase 1 ends 1 mV short. Phase 2 then settles fully 1 mV below the slow value,
-    # its own sample carries that on, and phase 3 settles fully 2 mV below.
-    slow = [0.1, 0.2, 0.3, 0.4]
-    sampled = [0.1, 0.199, 0.299, 0.398]
-    fast = [0.1, 0.199, 0.299, 0.398]
-    errors = settling.settling_errors(fast, sampled, slow)
-    assert errors == pytest.approx([0, -0.001, 0, 0], abs=1e-12)
+def test_known_exponential_error():
+    times, values, edges = exponential_phases([0.2, -0.1], [0.5, -0.3], 100e-9)
+    errors = settling.phase_errors(times, values, edges)
+    assert errors[0] == pytest.approx(-0.5 * math.exp(-10), rel=1e-3)
+    assert errors[1] == pytest.approx(0.3 * math.exp(-10), rel=1e-3)
 
 
-def test_error_is_signed_and_not_doubled():
-    slow = [0.1, 0.2, 0.3]
-    fast = [0.1, 0.2, 0.3 - 0.0005]
-    assert settling.settling_errors(fast, slow, slow)[2] == pytest.approx(-0.0005)
-    assert settling.settling_errors([0.1, 0.2 + 0.0003, 0.3], slow, slow)[1] == pytest.approx(0.0003)
+def test_slower_phase_gives_a_larger_error():
+    times, values, edges = exponential_phases([0.2, 0.2], [0.5, 0.5], 200e-9)
+    error = settling.phase_errors(times, values, edges)[0]
+    assert error == pytest.approx(-0.5 * math.exp(-5), rel=1e-3)
+    assert abs(error) > 2 * 0.5 * math.exp(-10)
 
 
-def test_p4_sample_is_not_transferred():
-    slow = [0.1, 0.2, 0.3]
-    sampled = [0.09, 0.2, 0.3]
-    assert settling.settling_errors(slow, sampled, slow) == pytest.approx([0, 0, 0])
-    assert settling.settling_errors(slow, sampled, slow, first_transferred=0)[1] == pytest.approx(0.01)
+def test_settled_phases_have_no_error():
+    times, values, edges = exponential_phases([0.1, 0.3, -0.2], [0, 0, 0], 100e-9)
+    assert settling.phase_errors(times, values, edges) == pytest.approx([0, 0, 0], abs=1e-12)
 
 
-def test_settling_lists_must_match():
-    with pytest.raises(ValueError):
-        settling.settling_errors([0.1, 0.2], [0.1], [0.1, 0.2])
+def test_swapped_edges_fail():
+    times, values, edges = exponential_phases([0.1, 0.3, -0.2], [0.1, 0.1, 0.1], 100e-9)
+    edges[1], edges[2] = edges[2], edges[1]
+    with pytest.raises(settling.SettlingError):
+        settling.phase_errors(times, values, edges)
+
+
+def test_missing_phase_or_short_phase_fails():
+    times, values, edges = exponential_phases([0.1, 0.3], [0.1, 0.1], 100e-9)
+    with pytest.raises(settling.SettlingError):
+        settling.phase_errors(times, values, edges[:1])
+    with pytest.raises(settling.SettlingError):
+        settling.phase_errors(times, values, [0, 0.5e-6])
+    with pytest.raises(settling.SettlingError):
+        settling.phase_errors(times, values, edges + [edges[-1] + 5e-6])
+
 
 
 # CONVERSIONS AND STARTS
@@ -280,3 +298,44 @@ def test_entering_current_in_either_order_and_sign():
 def test_no_pins_fails():
     with pytest.raises(ValueError):
         current.entering_current({})
+
+
+# HELD SAMPLES
+
+def held_table(release_edges, openings, levels):
+    """Clock at 2.5 us, reset switch opening at each time of openings, VO stepping to each level there."""
+    clk = square(GRID, [index * 1.25e-6 for index in range(1, 160)])
+    rst = square(GRID, [0.1e-6] + [t for opening in openings for t in (opening, opening + 5e-6)])
+    vo = []
+    for t in GRID:
+        level = 0.0
+        for opening, value in zip(openings, levels):
+            if t >= opening:
+                level = value
+        vo.append(level)
+    en = square(GRID, release_edges)
+    return dict(clk=clk, rst=rst, vo=vo, en=en, rstn=[1.8] * len(GRID))
+
+
+def test_held_sample_is_read_at_the_end_of_p4():
+    values = held_table([1e-6], [20.1e-6, 40.1e-6], [0.25, -0.125])
+    samples = conversion.held_samples(GRID, values, 0.9)
+    assert [round(t * 1e6, 2) for t, _ in samples] == [21.25, 41.25]
+    assert [vo for _, vo in samples] == pytest.approx([0.25, -0.125])
+
+
+def test_first_sample_shift_against_the_fourth():
+    openings = [20.1e-6, 40.1e-6, 60.1e-6, 80.1e-6, 140.1e-6]
+    levels = [0.2503, 0.2501, 0.2502, 0.2500, 0.2496]
+    values = held_table([1e-6, 100e-6, 120e-6], openings, levels)
+    shifts = conversion.first_sample_shifts(GRID, values, 0.9)
+    assert shifts == pytest.approx([0.0003, -0.0004])
+
+
+def test_first_sample_shift_needs_four_conversions():
+    values = held_table([1e-6], [20.1e-6, 40.1e-6], [0.25, 0.25])
+    with pytest.raises(waveform.WaveformError):
+        conversion.first_sample_shifts(GRID, values, 0.9)
+    values = held_table([1e-6], [], [])
+    with pytest.raises(waveform.WaveformError):
+        conversion.first_sample_shifts(GRID, values, 0.9)
