@@ -43,4 +43,13 @@ XMJ NI PDB NG VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 
 * POWER-DOWN CLAMP
 XMC NG PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ grounds the core gate
+
+* ESTIMATED WIRE LOADS
+cwvbn VBN VSSA 30f $ crosses the macro to the op-amp
+cwvbp VBP VSSA 10f $ to the power-down clamp
+cwng NG VSSA 5f
+cwnr NR VSSA 5f
+cwg G VSSA 5f
+cwgb GB VSSA 5f
+cws S VSSA 5f
 .ends

@@ -55,4 +55,19 @@ XM33 VALIDB YN VB3 VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.4
 XM34 VALIDB ZP VB3 VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ AOI22 series pull-up, twice the inverter width
 XM35 VALID VALIDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ output inverter
 XM36 VALID VALIDB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=1.84 ps=1.84 $ output inverter
+
+* ESTIMATED WIRE LOADS
+* The latch nodes are short and drawn in pairs, so each side carries the same load.
+cwstrobe STROBE VSSA 10f $ strobe line, this comparator's share
+cwdp DP VSSA 3f
+cwdn DN VSSA 3f
+cwxp XP VSSA 3f
+cwxn XN VSSA 3f
+cwyp YP VSSA 3f
+cwyn YN VSSA 3f
+cwzp ZP VSSA 3f
+cwzn ZN VSSA 3f
+cwout OUT VSSA 10f $ to phasegen and the sequencer
+cwoutb OUTB VSSA 5f
+cwvalid VALID VSSA 10f $ to phasegen
 .ends

@@ -17,4 +17,15 @@ XR1 N1 BOTTOM VSSA sky130_fd_pr__res_high_po w=0.69 l=52 $ 25 kohm unit
 * TAP DECOUPLING
 XCH VTH_HI VSSA sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF against 47 kohm, kickback decays by 1.2 us
 XCL VTH_LO VSSA sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF against 47 kohm, kickback decays by 1.2 us
+
+* ESTIMATED WIRE LOADS
+cwhi VTH_HI VSSA 20f $ to the comparators
+cwlo VTH_LO VSSA 20f $ to the comparators
+cwtop TOP VSSA 10f
+cwbottom BOTTOM VSSA 10f
+cwn1 N1 VSSA 5f
+cwn2 N2 VSSA 5f
+cwn4 N4 VSSA 5f
+cwn6 N6 VSSA 5f
+cwn7 N7 VSSA 5f
 .ends

@@ -1,11 +1,12 @@
 .subckt tgate A B PHASE VDDA VSSA wn=1 wp=5
 
 * DRIVER
-* Two minimum inverters, so a phase line sees one small gate and the switch gets both polarities.
+* Two inverters, so a phase line sees one small gate and the switch gets both polarities. They stay
+* on VDDA in power-down, where each phase line is low and only xdrv_n1 and xdrv_p2 are off.
 xdrv_n1 off PHASE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrv_p1 off PHASE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrv_n2 on off VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdrv_p2 on off VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdrv_p2 on off VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off in power-down, where l = 0.15 leaks 37 nA at ff_hot and l = 0.35 under 1 pA
 
 * TRANSMISSION GATE
 * Low-Vt devices, because a standard-Vt gate at 0.9 V and 1.62 V barely conducts at ss_cold.
@@ -30,15 +31,6 @@ xc3a T3 B3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF with the 0.15 um 
 xc3b T3 B3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF with the 0.15 um edge growth
 xc3c T3 B3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF with the 0.15 um edge growth
 xc3d T3 B3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF with the 0.15 um edge growth
-
-* ESTIMATED WIRE LOADS
-cwx X VSSA 30f $ shielded X route
-cwvo VO VSSA 30f
-cwt2 T2 VSSA 5f
-cwt3 T3 VSSA 5f
-cwb1 B1 VSSA 25f $ bottom plate to substrate with its wire
-cwb2 B2 VSSA 25f
-cwb3 B3 VSSA 25f
 
 * TOP-PLATE SWITCHES
 * The X-side gates are sized for 5 kohm at VCM at ss_cold and no larger, because their junctions add to Cp.
