@@ -14,6 +14,12 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - Gain was only 68 to 70 dB with short devices. A three-high stacked l=2 sink, a 4 um input pair and a 5.3 um mirror load raised it to 81 dB.
 - A larger mirror load or output PMOS added capacitance on the internal nodes and the ff_hot reset margin fell to 46 to 62 deg. The output PMOS stays at l=2, Rz rose to about 50 kohm and Cc to 0.72 pF.
 - A mirror W/L of 1.5 put the output-side load device near triode at ff_hot and cost 6.6 dB there. It is now 2.25.
+- The mirror load at l=5.3 put the mirror pole near 7 MHz and cost about 7 deg of reset margin at ff_hot. It is now 6.75/3, which allowed a Cc of 0.59 pF for a GBW of 3.8 MHz at ss_cold.
+- With less degeneration, Gm times Rz reached 1, so the open loop flattened near 0 dB above the Rz zero and `opamp_ac` found no unity crossing at ss_cold. The degeneration stays at l=26, where Gm times Rz is below 1.
+- Slew taken between 20 and 80 % of the step read 2.5 V/us at tt, because it measured linear settling. `opamp_slew` takes the steepest 50 mV between 10 and 90 % of the step.
+- At the default reltol the floating summing node of `opamp_slew` lost charge, and VO crept by 0.25 mV/us at ss_cold at 1.4 V. That bench runs at reltol 1e-4, where Gear integration agrees within 4 %.
+- At every 0.5 V step the drain overlap of M7A kicks VBN by about 2 mV, which recovers over about 0.5 us and leaves a 0.5 to 0.7 mV tail on VO. Three unit diodes in `bias` cut the ff_hot settling from 637 to 392 ns but raised ss_cold from 679 to 847 ns, so that change was taken out again. The tail is inside the settling row (`settle` reads 0.222 LSB at ss_cold on the schematic).
+- The gain at VO = 1.4 V at ss_cold sits on a knife edge, because M6 has 0.22 V across it against a Vdsat of 0.18 V. It moves between 62 and 78 dB with a few millivolts of offset, so it is printed for the model only.
 - The DC-feedback inductor resonates with C1 near 5 Hz. The loop sweeps start at 1 kHz and the DC gain is read at 10 mHz.
 
 ## Bias and power-down
@@ -25,6 +31,8 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - The op-amp loads VBN with about 7 pF of gate, which 1 uA charges in about 4 us. A VBN boost of about 11 uA stops 20 mV short of the settled level and is off in power-down.
 - The first boost detector never switched off at ss_cold, because narrow devices did not ratio. The detector now copies the unit diode's geometry.
 - pfet_01v8_hvt at w=0.42 l=0.5 fails the model's parameter check at ss (negative Dsub and Pclm). That device is a standard-Vt PMOS.
+- The second driver PMOS of each `scstage` switch (pfet_01v8 0.84/0.15) is off in power-down and leaked 37 nA per switch at ff_hot, 590 nA of the macro's 633 nA. At l=0.35 it leaks under 1 pA, its turn-on edge is about 85 ps slower at ss_cold, and the macro draws 43 nA in power-down at ff_hot, most of it in the phase generator.
+- In the block power-down bench, both comparators' SR latches came out of the operating point balanced at 0.92 V and drew 59 uA each. The bench starts them from a held decision with `.ic`.
 - Weak-inversion PMOS mirrors gave a unit-current sigma of 10.8 %. The PMOS are now w=1.5 l=6 in strong inversion, at 3.9 %.
 
 ## Comparator and ladder
