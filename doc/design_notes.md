@@ -35,6 +35,20 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - In the block power-down bench, both comparators' SR latches came out of the operating point balanced at 0.92 V and drew 59 uA each. The bench starts them from a held decision with `.ic`.
 - Weak-inversion PMOS mirrors gave a unit-current sigma of 10.8 %. The PMOS are now w=1.5 l=6 in strong inversion, at 3.9 %.
 
+## Drawn core
+
+- Gate contacts 0.19 um from p diffusion failed Magic's licon.9 with psdm.5a (0.235 um). The PMOS gate bar now sits 0.155 um from the diffusion.
+- Tap contacts centred in a 0.28 um strip failed licon.7, which needs 0.12 um of enclosure in one direction. The contacts are inset 0.12 um along the strip.
+- Abutted switch cells left gaps of 0.15 to 0.4 um in nsdm, psdm and nwell. Implants and well now span the whole cell width.
+- Magic wants 1.34 um from a capm to any met3 that is not its own plate, and KLayout 1.2 um from a bottom plate to met3. The first array's tabs came within 0.6 um of the next row, so the row gap is now 4.0 um.
+- The KLayout deck refuses met1 and met2 under or across a capm. Nothing below met3 is drawn under the capacitors, and the bottom-plate lines run in the gaps.
+- Magic's LU.2 needs every n diffusion within 15 um of a p tap, and the 34 um output sink rows failed. Each row is split in two halves around tie strips.
+- The op-amp tail bus was first placed at the total width instead of the finger width, which shorted OUT to VDDA in LVS.
+- Contacts on 3.375 um fingers came out off the 5 nm grid. Contact arrays are snapped to it.
+- Lone met3 and met4 via pads were under 0.24 um2 (m3.6, m4.4a). Pads are grown where a via stack ends on its own.
+- Full met4 top plates under the met5 bars coupled 2.85 fF at each bar crossing, and X carried 124.5 fF of wiring. Each unit's met4 is now a 2 um band under its own bar, and X carries 72.4 fF of extracted wiring (20.8 fF to VSSA, 14.6 fF to B1, 13.6 fF to T2, 10.5 fF to T3), besides the device capacitance of the op-amp input and the three X-side switches.
+- The extracted core gives 77.19 dB of gain at tt against 78.52 dB for the schematic core. We have not traced the 1.3 dB.
+
 ## Comparator and ladder
 
 - Without compensation the StrongARM kicked VO by 12 mV and decided wrongly at 1 mV. Each input now has a dummy device driven by STROBE, 1.8 um wide, which leaves under 0.2 mV at every corner.
