@@ -33,6 +33,8 @@ build/gds/core.gds: layout/core.py
 blocks: all
 	signoff sim bench/blocks.toml comparator --corner tt --samples 0 --out build/signoff/blocks_comparator
 	signoff sim bench/blocks.toml phasegen --corner tt --samples 0 --out build/signoff/blocks_phasegen
+	signoff sim bench/blocks.toml opamp_slew --corner tt --samples 0 --out build/signoff/blocks_opamp_slew
+	signoff sim bench/blocks.toml powerdown_blocks --corner ff_hot --samples 0 --out build/signoff/blocks_powerdown
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges.
