@@ -78,7 +78,7 @@ The table is the spec/table.md that `signoff run signoff/chacyra.toml` wrote in 
 
 The same run's `signoff run signoff/core.toml` found the drawn core clean in KLayout's and Magic's DRC, matched in netgen's LVS (14751 um2), and gave a DC gain of 77.19 dB at tt, 77.56 dB at ss_cold and 74.17 dB at ff_hot on the extracted core. signoff holds that row open because the gain bench takes its bias from the schematic bias block (see `signoff/pending`). The planted layout fault (a C2 unit drawn into C3) was caught by LVS, and the planted ladder fault by the power-down row.
 
-A whole CI run took 30.4 minutes in that run, while other simulations shared the machine. The longest single runs are `adc_dc` (about 12 minutes a corner or sample without device bypass) and `startup` (about 11).
+A whole CI run took 30.4 minutes in that run, and 34.2 minutes in a second fresh-clone run on the final commit (started at 13:48, SIGNOFF OPEN on both configurations), both while other simulations shared the machine. The longest single runs are `adc_dc` (12 to 16 minutes a corner or sample without device bypass) and `startup` (11 to 12).
 
 ## Use
 
