@@ -62,6 +62,7 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - About 550 minimum-length devices leaked 2 uA at ff_hot in power-down. The logic now runs from a gated supply through one high-Vt PMOS header, and each output has its own pull-down, for 45 nA.
 - Park and DAC opening came from the same tap and overlapped by 0.14 ns. The park term is delayed by two more inverters.
 - Inverters with l=20 gave NaN at ss_cold and a failed operating point. Delay stages are at most l=8.
+- A first hand-written phase generator of about 210 devices timed its long taps with NMOS-driven ramps. Their delays spread by about 1.2 times between ss and ff at best, and reading a ramp near VDD minus the PMOS threshold widened that to 1.8 times, so the floor, VO-close and ceiling taps could not all sit inside the plan's windows at all three corners. The next attempt reads each long ramp with its own NMOS-strong inverter, with separate branches for the rising and falling edges. Until it lands, the generated netlist stays.
 
 ## Sequencer and benches
 
