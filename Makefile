@@ -2,9 +2,9 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all rtl phasegen layout blocks crossings test clean
+.PHONY: all rtl layout blocks crossings test clean
 
-all: rtl layout build/phasegen/phasegen.spice
+all: rtl layout
 
 # SEQUENCER UNDER D_COSIM
 rtl: build/rtl/sequencer_cosim.vvp
@@ -12,15 +12,6 @@ rtl: build/rtl/sequencer_cosim.vvp
 build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s sequencer_cosim -o $@ $^
-
-# PHASEGEN NETLIST
-# The committed netlist is rewritten by 'make phasegen'; sign-off compares it with a fresh build.
-phasegen:
-	$(PYTHON) scripts/phasegen_netlist.py scripts/phasegen.json spice/phasegen.spice
-
-build/phasegen/phasegen.spice: scripts/phasegen_netlist.py scripts/phasegen.json
-	mkdir -p $(@D)
-	$(PYTHON) scripts/phasegen_netlist.py scripts/phasegen.json $@
 
 # DRAWN CORE
 layout: build/gds/core.gds

@@ -52,6 +52,21 @@ xseq CLK EN RSTN HI LO SAMPLE FIRST CONV DONE READY
 xpg CLK SAMPLE FIRST CONV HI LO VALID_HI VALID_LO EN RSTN STROBE RST B1IN B1VO T2X T2CM B2IN
 + B2VO B2P B2M B2N T3X T3CM B3VO B3P B3M B3N vdd_pg 0 phasegen
 
+* SECOND COPY WITH LATE MODE BITS
+* The same mode bits 3 ns later, as a slow sequencer output would bring them. Every phase of
+* this copy must follow the first copy's phases.
+amode_in [%vd(SAMPLE 0) %vd(FIRST 0) %vd(CONV 0)] [sample_d first_d conv_d] mode_in
+.model mode_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+asample_late sample_d sample_late mode_late
+afirst_late first_d first_late mode_late
+aconv_late conv_d conv_late mode_late
+.model mode_late d_buffer (rise_delay=2.8n fall_delay=2.8n input_load=1f)
+amode_out [sample_late first_late conv_late] [%vd(SAMPLE_L 0) %vd(FIRST_L 0) %vd(CONV_L 0)] mode_out
+.model mode_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.3n t_fall=0.3n)
+xpgl CLK SAMPLE_L FIRST_L CONV_L HI LO VALID_HI VALID_LO EN RSTN STROBE_L RST_L B1IN_L B1VO_L
++ T2X_L T2CM_L B2IN_L B2VO_L B2P_L B2M_L B2N_L T3X_L T3CM_L B3VO_L B3P_L B3M_L B3N_L vdd_pgl 0 phasegen
+vpgl vdd_pgl 0 {vdd}
+
 * LOADS
 .include spice/scstage.spice
 xstage VIN VREFP VCM VREFN X VO RST B1IN B1VO T2X T2CM B2IN B2VO B2P B2M B2N T3X T3CM B3VO
@@ -60,6 +75,11 @@ rx X VCM 100k
 vvo vo_s 0 {vcm}
 rvo vo_s VO 1k
 cstrobe STROBE 0 10f $ estimated wire load
+xstagel VIN VREFP VCM VREFN X_L VO_L RST_L B1IN_L B1VO_L T2X_L T2CM_L B2IN_L B2VO_L B2P_L B2M_L B2N_L
++ T3X_L T3CM_L B3VO_L B3P_L B3M_L B3N_L vdd_stage 0 scstage
+rxl X_L VCM 100k
+rvol vo_s VO_L 1k
+cstrobel STROBE_L 0 10f $ estimated wire load
 
 * Both comparators load STROBE. Their decisions are replaced by the sources above, which
 * set exactly when each decision and VALID arrive.
@@ -72,10 +92,14 @@ rthlo thlo_s VTH_LO 10k
 cthlo VTH_LO 0 1p
 xcomp_hi VO VTH_HI STROBE CMP_HI CMP_HI_B CMP_VALID_HI vdd_stage 0 comparator
 xcomp_lo VO VTH_LO STROBE CMP_LO CMP_LO_B CMP_VALID_LO vdd_stage 0 comparator
+xcomp_hil VO_L VTH_HI STROBE_L CMPL_HI CMPL_HI_B CMPL_VALID_HI vdd_stage 0 comparator
+xcomp_lol VO_L VTH_LO STROBE_L CMPL_LO CMPL_LO_B CMPL_VALID_LO vdd_stage 0 comparator
 
 .control
 set num_threads=1
 save CLK STROBE RST B1IN B1VO T2X T2CM B2IN B2VO B2P B2M B2N T3X T3CM B3VO B3P B3M B3N half vpg#branch
++ STROBE_L RST_L B1IN_L B1VO_L T2X_L T2CM_L B2IN_L B2VO_L B2P_L B2M_L B2N_L T3X_L T3CM_L B3VO_L B3P_L
++ B3M_L B3N_L
 tran 5n 48u
 
 * rising edge that starts clock 4, falling edge inside it, first edge, ceiling edge
@@ -155,9 +179,10 @@ let s5 = (s_b1vo - e1)*1e9
 let c1 = (c_b2n - ec)*1e9
 
 compose top_open values $&r1 $&r2 $&f1 $&f2 $&s1
+compose dac_open values $&r5 $&f5
 compose strobe_low values $&r3 $&f3
 compose strobe_high values $&r4 $&f4
-compose bottom_open values $&r5 $&r7 $&f5 $&f7 $&s2 $&s3 $&s4
+compose bottom_open values $&r7 $&f7 $&s2 $&s3 $&s4
 compose park_start values $&r6 $&f6
 compose top_close values $&r8 $&r9 $&f8 $&f9
 compose park_end values $&r10 $&f10
@@ -179,6 +204,10 @@ let vo_close_min = vecmin(vo_close)
 let vo_close_max = vecmax(vo_close)
 echo "top_open_ns = $&top_open_max"
 echo "top_open_min_ns = $&top_open_min"
+let dac_open_max = vecmax(dac_open)
+let dac_open_min = vecmin(dac_open)
+echo "dac_open_ns = $&dac_open_max"
+echo "dac_open_min_ns = $&dac_open_min"
 echo "strobe_low_ns = $&strobe_low_max"
 echo "strobe_ns = $&strobe_max"
 echo "strobe_min_ns = $&strobe_min"
@@ -203,8 +232,8 @@ let before = last - 1
 let glitch_free = 1
 let level = v(STROBE) gt v(half)
 let toggles = mean(abs(level[1,$&last] - level[0,$&before]) * window[1,$&last]) * last
-let glitch_free = glitch_free and (abs(toggles - 30) lt 0.5)
-if abs(toggles - 30) gt 0.5
+let glitch_free = glitch_free and (abs(toggles - 20) lt 0.5)
+if abs(toggles - 20) gt 0.5
   echo "STROBE toggles $&toggles times"
 end
 let level = v(RST) gt v(half)
@@ -305,16 +334,93 @@ if abs(toggles - 0) gt 0.5
 end
 echo "glitch_free = $&glitch_free"
 
+* the copy with late mode bits, phase by phase against the first copy
+let late_dev = 0
+let dev = vecmax(abs(v(STROBE) - v(STROBE_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(RST) - v(RST_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(B1IN) - v(B1IN_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(B1VO) - v(B1VO_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(T2X) - v(T2X_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(T2CM) - v(T2CM_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(B2IN) - v(B2IN_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(B2VO) - v(B2VO_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(B2P) - v(B2P_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(B2M) - v(B2M_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(B2N) - v(B2N_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(T3X) - v(T3X_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(T3CM) - v(T3CM_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(B3VO) - v(B3VO_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(B3P) - v(B3P_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(B3M) - v(B3M_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+let dev = vecmax(abs(v(B3N) - v(B3N_L)) * window)
+if dev gt late_dev
+  let late_dev = dev
+end
+if late_dev gt v(half)[0]
+  echo "a phase of the late copy differs by $&late_dev V"
+end
+let late_match = late_dev lt v(half)[0]
+echo "late_mode_deviation_v = $&late_dev"
+
 * order after every edge
-let ok_strobe = (top_open_max lt strobe_min) and (strobe_max lt bottom_open_min)
+let ok_strobe = (top_open_max lt strobe_min) and (strobe_max lt bottom_open_min) and (vecmax(dac_open) lt strobe_min)
+let ok_strobe = ok_strobe and (r5 gt r1) and (f5 gt f2)
 let ok_top = bottom_open_max lt top_close_min
 let ok_bottom = (s1 lt s2) and (s2 lt s5) and (s4 lt s5)
 let ok_park = (r5 lt r6) and (f5 lt f6) and (r10 lt r12) and (f10 lt f12)
 let ok_dac = (r11 gt r9) and (f11 gt f8) and (f11 gt 45) and (c1 gt f11)
-let order_ok = ok_strobe and ok_top and ok_bottom and ok_park and ok_dac and glitch_free
+let order_ok = ok_strobe and ok_top and ok_bottom and ok_park and ok_dac and glitch_free and late_match
 echo "order_ok = $&order_ok"
 if order_ok eq 0
-  echo "order checks $&ok_strobe $&ok_top $&ok_bottom $&ok_park $&ok_dac $&glitch_free"
+  echo "order checks $&ok_strobe $&ok_top $&ok_bottom $&ok_park $&ok_dac $&glitch_free $&late_match"
 end
 
 let i_conv_ua = -i_conv*1e6

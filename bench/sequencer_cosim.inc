@@ -8,10 +8,14 @@ ain [%vd(CLK VSSA) %vd(EN VSSA) %vd(RSTN VSSA) %vd(HI VSSA) %vd(LO VSSA)]
 .model input_bridge adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 
 * RTL
+* d_cosim cannot take back a step. When the sequencer answers later than its delay within a
+* step, the step is cut short, and once at ff_hot the sequencer then missed its inputs and gave a
+* wrong code. A 1 ns delay, about the clock-to-output delay of the synthesized sequencer, lets
+* the answer pass without cutting the step.
 acore [clk_d en_d rstn_d hi_d lo_d]
 + [sample_d first_d conv_d done_d ready_d code9_d code8_d code7_d code6_d code5_d
 + code4_d code3_d code2_d code1_d code0_d] sequencer_rtl
-.model sequencer_rtl d_cosim (simulation="ivlng" delay=0.1n
+.model sequencer_rtl d_cosim (simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"])
 
 * OUTPUT BRIDGES

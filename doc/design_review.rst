@@ -76,11 +76,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The mode bits had to lead the clock taps of ``phasegen`` by about 1 ns, which the synthesized sequencer's clock-to-output delay with its clock gate reaches at ss_cold. The decodes then glitch (T2X pulsed twice in the first cut).
      - serious
      - The sequencer launches each mode on the falling edge before it, and ``phasegen`` retimes SAMPLE, FIRST and CONV on the rising edge in its own flops.
-     - The ``phasegen`` bench at every corner with the mode bits 3 ns late (not built yet, in the pending list as ``phasegen_retiming``).
+     - The ``phasegen`` bench at every corner, whose second copy of ``phasegen`` gets the mode bits 3 ns later.
    * - 14
      - The whole CI took 25.8 to 32.4 minutes before the core, the model and the flow existed. ``phasegen`` held 517 of about 850 devices, and the planted C3 fault reran ``adc_dc``.
      - serious
-     - A hand-written ``phasegen`` (not built yet), faults aimed at rows with few runs, and only the slower-settling release of ``startup`` runs to its fourth code.
+     - A hand-written ``phasegen`` of 301 devices, faults aimed at rows with few runs, and only the slower-settling release of ``startup`` runs to its fourth code.
      - The timed fresh-clone CI run in the README.
    * - 15
      - A C3 unit missing from ``scstage.spice`` would leave the drawn array, and so the extracted core that every bench reads, unchanged, so the first version's circuit fault stops being caught once the core is drawn.
@@ -116,7 +116,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - ``settle`` never exercised the decision wait nor the largest rising step, because a 1 mV decision is in before the transfer floor at ss_cold and a first residue above the upper threshold gives only the largest falling step.
      - minor
      - ``settle`` converts twice, 1 mV above the upper threshold and 1 mV below the lower one, and the ``phasegen`` bench drives VALID past the floor and past the ceiling.
-     - ``settle`` at ss_cold. The ``phasegen`` bench with VALID past the floor and the ceiling comes with the hand-written ``phasegen`` (not built yet).
+     - ``settle`` at ss_cold, and the ``phasegen`` bench at every corner with VALID past the floor and never at the ceiling.
    * - 22
      - P5 starts on a falling edge inside the FIRST clock, so a ``phasegen`` that held P4's connections through the clock would leave C2 floating and never apply d1. A strobe enabled by the incoming mode would miss d10.
      - minor
@@ -126,7 +126,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Decoded straight from the retimed SAMPLE bit, the reset switch and the VIN bottom plates would open together before the top-plate tap, which loses bottom-plate sampling of VIN.
      - minor
      - Every switch that changes at an edge does so at its own tap, the reset and X-side plates before the VIN bottom plates.
-     - The ``phasegen`` bench at every corner, with the hand-written ``phasegen`` (not built yet).
+     - The ``phasegen`` bench at every corner.
    * - 24
      - In power-down the ladder or a DAC switch left on draws current from VREFP, VCM or VREFN, which a bench reading only VDDA never sees.
      - serious

@@ -16,24 +16,24 @@ TOP_NET = {1: "X", 2: "T2", 3: "T3"}
 BOTTOM_NET = {1: "B1", 2: "B2", 3: "B3"}
 
 # SWITCHES
-# instance, capacitor side (A), source side (B), phase, wn, wp; left to right in the switch row
+# instance, capacitor side (A), source side (B), phase, wn, wp, switch PMOS; left to right in the switch row
 SWITCHES = [
-    ("xb1in", "B1", "VIN", "B1IN", 1, 2),
-    ("xb1vo", "B1", "VO", "B1VO", 2, 10),
-    ("xb2in", "B2", "VIN", "B2IN", 1, 2),
-    ("xb2vo", "B2", "VO", "B2VO", 1, 2),
-    ("xb2p", "B2", "VREFP", "B2P", 1, 2),
-    ("xb2m", "B2", "VCM", "B2M", 1, 5),
-    ("xb2n", "B2", "VREFN", "B2N", 1, 2),
-    ("xb3vo", "B3", "VO", "B3VO", 1, 2),
-    ("xb3p", "B3", "VREFP", "B3P", 1, 2),
-    ("xb3m", "B3", "VCM", "B3M", 1, 5),
-    ("xb3n", "B3", "VREFN", "B3N", 1, 2),
-    ("xt2cm", "T2", "VCM", "T2CM", 1, 5),
-    ("xt3cm", "T3", "VCM", "T3CM", 1, 5),
-    ("xt2x", "T2", "X", "T2X", 1, 5),
-    ("xt3x", "T3", "X", "T3X", 1, 5),
-    ("xrst", "VO", "X", "RST", 1, 5),
+    ("xb1in", "B1", "VIN", "B1IN", 1, 2, "plvt"),
+    ("xb1vo", "B1", "VO", "B1VO", 2, 10, "plvt"),
+    ("xb2in", "B2", "VIN", "B2IN", 1, 2, "plvt"),
+    ("xb2vo", "B2", "VO", "B2VO", 1, 2, "plvt"),
+    ("xb2p", "B2", "VREFP", "B2P", 1, 2, "p"),
+    ("xb2m", "B2", "VCM", "B2M", 1, 5, "plvt"),
+    ("xb2n", "B2", "VREFN", "B2N", 1, 2, "plvt"),
+    ("xb3vo", "B3", "VO", "B3VO", 1, 2, "plvt"),
+    ("xb3p", "B3", "VREFP", "B3P", 1, 2, "p"),
+    ("xb3m", "B3", "VCM", "B3M", 1, 5, "plvt"),
+    ("xb3n", "B3", "VREFN", "B3N", 1, 2, "plvt"),
+    ("xt2cm", "T2", "VCM", "T2CM", 1, 5, "plvt"),
+    ("xt3cm", "T3", "VCM", "T3CM", 1, 5, "plvt"),
+    ("xt2x", "T2", "X", "T2X", 1, 5, "plvt"),
+    ("xt3x", "T3", "X", "T3X", 1, 5, "plvt"),
+    ("xrst", "VO", "X", "RST", 1, 5, "plvt"),
 ]
 # tgate devices: kind, w, l
 DRIVER = {
@@ -268,7 +268,7 @@ RAIL = 0.48
 TGATE_HEIGHT = 8.7
 
 
-def tgate(name, wn, wp):
+def tgate(name, wn, wp, switch_p):
     cell = layout.create_cell(name)
     nf_p = P_FINGERS[wp]
     _, wn1, ln1 = DRIVER["xdrv_n1"]
@@ -296,7 +296,7 @@ def tgate(name, wn, wp):
     n2, n2_gate = mos(cell, x1 + lp2 - ln2, N_BASE, "n", wn2, ln2)
     p2, p2_gate = mos(cell, x1, P_BASE, "p", wp2, lp2, gate="bottom")
     ns, ns_gate = mos(cell, x2 + SWITCH_L["xsw_p"] - SWITCH_L["xsw_n"], N_BASE, "nlvt", wn, SWITCH_L["xsw_n"])
-    ps, ps_gate = mos(cell, x2, P_BASE, "plvt", wp / nf_p, SWITCH_L["xsw_p"], nf_p, gate="bottom")
+    ps, ps_gate = mos(cell, x2, P_BASE, switch_p, wp / nf_p, SWITCH_L["xsw_p"], nf_p, gate="bottom")
     rect(cell, "nsdm", 0, N_BASE - 0.125, width, N_BASE + wn + 0.125)
     rect(cell, "psdm", 0, P_BASE - 0.125, width, P_BASE + 2.5 + 0.125)
 
@@ -472,10 +472,10 @@ def stage(cell, pattern, reach):
     # switch row
     variants = {}
     x = SWITCH_X
-    for name, a_net, b_net, phase, wn, wp in SWITCHES:
-        if (wn, wp) not in variants:
-            variants[(wn, wp)] = tgate(f"tgate_{wn}_{wp}", wn, wp)
-        switch, width, pins = variants[(wn, wp)]
+    for name, a_net, b_net, phase, wn, wp, switch_p in SWITCHES:
+        if (wn, wp, switch_p) not in variants:
+            variants[(wn, wp, switch_p)] = tgate(f"tgate_{wn}_{wp}_{switch_p}", wn, wp, switch_p)
+        switch, width, pins = variants[(wn, wp, switch_p)]
         cell.insert(db.CellInstArray(switch.cell_index(), db.Trans(grid(x), grid(row_y))))
         for pin, net in (("A", a_net), ("B", b_net)):
             px = x + pins[pin]

@@ -57,18 +57,26 @@ module sequencer (
       wait_count  <= 2'd0;
       running     <= 1'b0;
       clock_index <= 3'd0;
-      SAMPLE      <= 1'b1;
-      FIRST       <= 1'b0;
-      CONV        <= 1'b0;
     end else begin
       sync        <= {sync[0], 1'b1};
       if (!running && released)
         wait_count <= wait_count + 2'd1;
       running     <= next_running;
       clock_index <= next_index;
-      SAMPLE      <= !next_running || next_index <= 3'd1;
-      FIRST       <= next_running && next_index == 3'd2;
-      CONV        <= next_running && next_index >= 3'd3 && next_index <= 3'd6;
+    end
+
+  // MODE LAUNCH
+  // The mode of the next clock leaves on the falling edge before it, and phasegen
+  // retimes it on the rising edge in its own flops.
+  always_ff @(negedge gclk or negedge arst_n)
+    if (!arst_n) begin
+      SAMPLE <= 1'b1;
+      FIRST  <= 1'b0;
+      CONV   <= 1'b0;
+    end else begin
+      SAMPLE <= !next_running || next_index <= 3'd1;
+      FIRST  <= next_running && next_index == 3'd2;
+      CONV   <= next_running && next_index >= 3'd3 && next_index <= 3'd6;
     end
 
   // DECISION CAPTURE

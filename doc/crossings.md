@@ -11,7 +11,7 @@ The corners of the sign-off run put slow devices with cold, low supply and high 
 
 ## Results
 
-Runs of 2026-12-23 (`signoff sim bench/crossings.toml bias opamp_ac comparator --corner CROSSING --samples 0`).
+Runs of 2026-12-23 (`signoff sim bench/crossings.toml bias opamp_ac comparator --corner CROSSING --samples 0`), before the hand-written phase generator and the standard-Vt VREFP switches.
 
 | Figure | Limit or budget | ss_cold_high_supply | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
@@ -29,6 +29,24 @@ Runs of 2026-12-23 (`signoff sim bench/crossings.toml bias opamp_ac comparator -
 Every row holds at every crossing. Two budgets are missed:
 
 - GBW falls to 2.79 MHz at ff_hot_high_rc and 3.36 MHz at ss_cold_high_supply, against the 3.5 MHz budget. High R lowers the bias current and high C loads the stage at both. The budget exists for settling, whose own row is measured at the sign-off corners only.
-- At 1.62 V and ff, the gain at VO = 1.4 V drops to 44.5 dB, because the output PMOS leaves saturation with 0.22 V of headroom. It is 59.5 dB at ss_cold_low_rc. The residue reaches 1.4 V only at the ends of the range, where the low gain adds an error to the largest residues. No converter bench has been run at this crossing, so whether it moves a code is not known yet, and the item stays in the pending list.
+- At 1.62 V and ff, the gain at VO = 1.4 V drops to 44.5 dB, because the output PMOS leaves saturation with 0.22 V of headroom. It is 59.5 dB at ss_cold_low_rc. The residue reaches 1.4 V only at the ends of the range, where the low gain adds an error to the largest residues. The `adc_dc` run below shows that it moves no code beyond the row.
 
-The phase generator and `settle` have not been run at the crossings yet. That stays in the pending list.
+## Phase generator, settling and conversion
+
+Runs of 2026-12-23 on the hand-written phase generator (`signoff sim bench/crossings.toml phasegen settle --corner CROSSING --samples 0`), and one `adc_dc` run at ff_hot_low_supply. The edge times are the earliest and latest of each event over the edges that the `phasegen` bench measures, in ns after the clock edge. The plan's windows are set at tt, and every delay may double at ss_cold.
+
+| Figure | Plan at tt | ss_cold_high_supply | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|---|---|
+| top plates open (ns) | 2 to 4 | 2.30 to 3.80 | 2.90 to 4.37 | 4.02 to 6.80 | 2.04 to 3.13 |
+| strobe (ns) | 5 to 8 | 5.76 to 6.23 | 8.56 to 8.66 | 10.42 to 11.16 | 5.89 to 6.10 |
+| bottom plates open (ns) | 8 to 12 | 8.47 to 10.10 | 12.15 to 14.24 | 14.88 to 17.52 | 8.39 to 9.99 |
+| top plates close (ns) | 12 to 16 | 12.32 to 13.38 | 18.13 to 19.43 | 21.49 to 24.02 | 12.45 to 13.30 |
+| VO bottom plates close (ns) | 30 to 40 | 31.66 to 31.89 | 48.80 to 48.98 | 53.33 to 57.59 | 32.78 to 34.41 |
+| transfer floor (ns) | 30 | 30.39 | 46.37 | 55.82 | 30.76 |
+| transfer ceiling (ns) | at most 150 | 55.44 | 85.02 | 93.76 | 59.06 |
+| glitch-free, order held, late mode bits followed | yes | yes | yes | yes | yes |
+| `settle` (LSB) | row, at most 0.5 | 0.200 | 0.152 | 0.117 | 0.203 |
+
+The phase generator keeps its order and every window at the four crossings. At ff_hot_low_supply the first `settle` run read 11.9 LSB in P4, because the low-Vt PMOS of the VREFP switches leaked into C2's floating bottom plate (design notes, Switched-capacitor stage). Those switches now have a standard-Vt PMOS, and the case is kept as the row `residue_settling_low_supply` of `signoff/chacyra.toml` (ff_hot at 1.62 V), so CI runs it.
+
+`adc_dc` at ff_hot_low_supply gave codes 52, 144, 238, 330, 422, 514, 606, 698, 790, 883 and 975 and an endpoint error of 0.80 LSB, so the 44.5 dB gain at VO = 1.4 V there moves no code beyond the row. That run was made before the sequencer's cosimulation delay was raised to 1 ns (design notes, Sequencer and benches), which changes no analog node.

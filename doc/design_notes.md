@@ -6,6 +6,8 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 
 - A standard-Vt transmission gate (NMOS 1/0.15, PMOS 2/0.15) at VCM measured 10 kohm at tt and 785 kohm at ss_cold, because at 0.9 V and 1.62 V both devices sit near threshold with body effect. All switches are now low-Vt (nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 2/0.35 or 5/0.35). The X-side gates measure 2.7 kohm at tt and 13 kohm at ss_cold with the 2 um PMOS, so the X-side and VCM switches take the 5 um PMOS.
 
+- At ff, 85 C and 1.62 V (a crossing, not a sign-off corner) `settle` read 11.9 LSB in P4, where C2's bottom plate floats. VO drifted by 2 mV/us and C2's floating bottom plate by the same amount the other way. The low-Vt PMOS of the VREFP switches had its off gate only 0.22 V above VREFP and leaked 1.8 nA into that plate. Those two switches now use a standard-Vt PMOS (`tgate_refp`), which the 1.4 V of gate drive still turns fully on, and the crossing reads 0.15 LSB.
+
 ## Op-amp
 
 - The first gain bench drove INP inside the closed loop, so the figure included common-mode gain (83 dB at ss_cold against a true 69.8 dB). The bench now holds INP at VCM and closes the DC loop through a large inductor, as the converter does.
@@ -62,10 +64,17 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - About 550 minimum-length devices leaked 2 uA at ff_hot in power-down. The logic now runs from a gated supply through one high-Vt PMOS header, and each output has its own pull-down, for 45 nA.
 - Park and DAC opening came from the same tap and overlapped by 0.14 ns. The park term is delayed by two more inverters.
 - Inverters with l=20 gave NaN at ss_cold and a failed operating point. Delay stages are at most l=8.
-- A first hand-written phase generator of about 210 devices timed its long taps with NMOS-driven ramps. Their delays spread by about 1.2 times between ss and ff at best, and reading a ramp near VDD minus the PMOS threshold widened that to 1.8 times, so the floor, VO-close and ceiling taps could not all sit inside the plan's windows at all three corners. The next attempt reads each long ramp with its own NMOS-strong inverter, with separate branches for the rising and falling edges. Until it lands, the generated netlist stays.
+- A first hand-written phase generator of about 210 devices timed its long taps with NMOS-driven ramps. Their delays spread by about 1.2 times between ss and ff at best, and reading a ramp near VDD minus the PMOS threshold widened that to 1.8 times, so the floor, VO-close and ceiling taps could not all sit inside the plan's windows at all three corners.
+- The generated netlist (517 devices) carried the clock and two mode lines through every tap and decoded the phases again at each tap. The hand-written `phasegen` retimes the mode in two flops, decodes five phase roles once (sampling, C2 on X, C2 transfers, C3 transfers, C3 samples VO) and delays the roles instead, in 301 devices. That is above the plan's 280, mostly for the 17 output pull-downs that power-down needs and the complements of the tap signals.
+- Pairs of equal long-channel inverters track the corners well. A pair driving an equal pair gave 4.10 ns at tt, 5.52 ns at ss_cold and 3.40 ns at ff_hot at l=2, a spread of 1.62 times, and the same held from l=1 to l=6.
+- A pair at the end of a line drives only small gates, so its delay is set by its first inverter, whose PMOS is about half as strong as its NMOS. The strobe tap then rose at 6.4 ns and fell at 8.7 to 9.2 ns, wider than the plan's strobe window. A dummy inverter of the same length now loads the strobe tap, which gives 6.9 and 7.2 ns. The other line ends are set on the edge that their outputs use.
+- The XNOR that times the strobe first took the pair's middle node as the complement of the strobe tap. That node switches at half the pair's delay, so at every rising edge STROBE returned high at 2.4 ns. The complement now comes from an inverter on the tap.
+- With the DAC switches opening at the bottom-plate tap, a decision that came before that tap switched the level of a transfer that was still connected, and B2P pulsed at every falling edge at ss_cold in the `phasegen` bench. The top plate had already left X, but its floating node then follows the full level step, which we did not want to leave to the switch junctions. The DAC switch now opens about 1 ns after the top-plate tap (a 1 um pair), after its top plate has left X and before the strobe.
+- Mode changes at a rising edge can pass an intermediate phase in the decode. With the retimed bits arriving after ck, the C2-transfers role would pulse at the edge into FIRST, and with them arriving before the delayed clock the C3-transfers role would pulse at the edge into idle. The roles of the low half read ck, which leads the flops, and those of the high half read a clock delayed by a 0.5 um pair, which follows them, so no role passes a wrong value.
 
 ## Sequencer and benches
 
+- With the hand-written phase generator, `adc_dc` at ff_hot once gave code 792 for the input at the centre of code 604. The comparators had decided that conversion correctly: replayed in Icarus alone, with the same CLK, HI and LO edges, the sequencer gave 605. ngspice had logged "XSPICE time is behind vtime" at the falling edge that ended that conversion's P4. d_cosim cannot take back a time step, and when the sequencer answered later in a step than its output delay, the step was cut short, after which the sequencer no longer saw its inputs as they were. The cosimulation delay is now 1 ns, about the clock-to-output delay of the synthesized sequencer, so an answer passes without cutting the step. The same bench then read an endpoint error of 1 LSB at ff_hot, with no such message.
 - Icarus reported "time reversal" at ss_cold when ngspice backed off 46 ps after Icarus had advanced at 1 ps precision. The cosimulation module runs at 100 ps precision.
 - d_cosim does not survive ngspice's reset, so a deck that reran the converter after alterparam lost its sequencer. Each bench is now one transient: `settle` runs the same conversion at 400 kHz and then at 40 kHz, and `startup` makes its three starts one after another.
 - The whole converter took 17 minutes of CPU for the eleven conversions of `adc_dc` at tt with the default sparse solver. KLU takes about a tenth off, and device bypass in `adc_dc` and `startup` about 40 % more. Bypass moved one of the eleven codes by 1 LSB at tt, so the benches that measure settling, gain and currents run without it.
