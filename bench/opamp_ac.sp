@@ -87,6 +87,9 @@ let ti = (1-ib)/ib
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let loop_db = tdb
+let loop_phase = tph
+wrdata loop_gain.txt loop_db loop_phase
 let above = tdb gt 0
 let k = mean(above)*length(above)
 if (k gt 0) and (k lt length(above))

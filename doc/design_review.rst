@@ -137,17 +137,17 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 Results of the covering runs
 ----------------------------
 
-The figures below come from the fresh-clone CI run of 2026-12-23 at 13:12, in which every bench simulated the extracted netlist of the drawn core and the other blocks from their schematics, with junction areas and estimated wire loads. Runs named otherwise are given with the finding.
+The figures below come from the fresh-clone CI run of 2026-12-23 at 18:40, in which every bench simulated the extracted netlist of the drawn core and the other blocks from their schematics, with junction areas and estimated wire loads. Runs named otherwise are given with the finding.
 
-- Finding 1: ``settle`` reads 0.326 LSB at ss_cold on the extracted core (0.193 at tt, 0.168 at ff_hot), against 0.5 LSB, with both conversions of the direct measurement.
+- Finding 1: ``settle`` reads 0.334 LSB at ss_cold on the extracted core (0.232 at tt, 0.110 at ff_hot, 0.192 at ff_hot with a 1.62 V supply), against 0.5 LSB, with both conversions of the direct measurement.
 - Finding 2: ``opamp_ac`` on the extracted core gives 88.0 deg in the reset configuration at ss_cold. The lowest margin of any corner is 68.6 deg, at ff_hot in the same configuration.
 - Finding 3: ``opamp_ac`` on the extracted core gives 74.17 dB at ff_hot, above the 72 dB row and below the plan's 75 dB budget, which the schematic core met (76.3 dB).
 - Finding 4: the supply-ramp start of ``startup`` gives its first code 34.98 us after RSTN rises at every corner, equal to the settled code, and READY stays low through the ramp.
-- Finding 9: ``startup`` gives 34.98 us at every corner, the first code equal to the settled code, and a first held input at most 0.107 LSB from the settled one (ff_hot).
+- Finding 9: ``startup`` gives 34.98 us at every corner, the first code equal to the settled code, and a first held input at most 0.037 LSB from the settled one (ss_cold), read by the post that skips the reset pulse of a release (design notes).
 - Finding 11: ``adc_dc`` at tt gave the same eleven codes at the default reltol and at 1e-4, and ``settle`` moved by 0.001 LSB (design notes, Benches after the first review).
 - Finding 12: ``settle`` is the direct reading above.
 - Finding 15: the planted layout fault is caught by the core's LVS in the faults check of ``signoff/core.toml``.
-- Finding 16: ``powerdown`` reads 44.7 nA at ff_hot (633 nA before). The block bench ``powerdown_blocks`` put 590 nA of the earlier figure in the switch drivers of ``scstage``.
-- Finding 18: mismatch sample 5 reads 1.00 LSB, and the worst sample 1.10 LSB (sample 2). The fine run at that sample showed no step at a decision boundary (design notes).
-- Finding 19: the largest first-sample shift of ``startup`` is 0.107 LSB, at ff_hot.
+- Finding 16: ``powerdown`` reads 41.7 nA at ff_hot (633 nA before). The block bench ``powerdown_blocks`` put 590 nA of the earlier figure in the switch drivers of ``scstage``.
+- Finding 18: every mismatch sample reads 1.00 LSB. The fine run at that sample showed no step at a decision boundary (design notes).
+- Finding 19: the largest first-sample shift of ``startup`` is 0.037 LSB, at ss_cold.
 - Finding 24: with the ladder switches tied on, the planted fault is caught by ``powerdown_current`` at ff_hot in the same run.

@@ -54,15 +54,21 @@ def starts(times, values, threshold):
     return [(delay * 1e6, code - settled) for delay, code in firsts]
 
 
-def held_samples(times, values, threshold, guard=5e-9):
+def held_samples(times, values, threshold, guard=5e-9, least_reset=1e-6):
     """(time, VO) of the input held in P4 of every conversion, read just before P4 ends.
 
     P4 starts at the last clock edge before the reset switch opens and ends at the next one.
+    A reset shorter than least_reset is no sampling phase (the reset lasts four phases), so
+    the pulse that the phase lines can leave on it while they settle after a release is skipped.
     """
     edges = sorted(waveform.crossings(times, values["clk"], threshold, True)
                    + waveform.crossings(times, values["clk"], threshold, False))
+    closings = waveform.crossings(times, values["rst"], threshold, rising=True)
     found = []
     for opening in waveform.crossings(times, values["rst"], threshold, rising=False):
+        closed = [closing for closing in closings if closing < opening]
+        if closed and opening - closed[-1] < least_reset:
+            continue
         before = [edge for edge in edges if edge < opening]
         after = [edge for edge in edges if edge > opening]
         if not before or not after:

@@ -324,6 +324,18 @@ def test_held_sample_is_read_at_the_end_of_p4():
     assert [vo for _, vo in samples] == pytest.approx([0.25, -0.125])
 
 
+def test_short_reset_pulse_is_no_sampling_phase():
+    # a 0.2 us closure after the release, then the real reset from 12.6 us
+    values = held_table([1e-6], [20.1e-6, 40.1e-6], [0.25, -0.125])
+    values["rst"] = square(GRID, [12.2e-6, 12.4e-6, 12.6e-6, 20.1e-6, 25.1e-6, 40.1e-6])
+    samples = conversion.held_samples(GRID, values, 0.9)
+    assert [round(t * 1e6, 2) for t, _ in samples] == [21.25, 41.25]
+    # a closure of 1.2 us is a reset
+    values["rst"] = square(GRID, [12.2e-6, 13.4e-6, 13.6e-6, 20.1e-6, 25.1e-6, 40.1e-6])
+    samples = conversion.held_samples(GRID, values, 0.9)
+    assert [round(t * 1e6, 2) for t, _ in samples] == [13.75, 21.25, 41.25]
+
+
 def test_first_sample_shift_against_the_fourth():
     openings = [20.1e-6, 40.1e-6, 60.1e-6, 80.1e-6, 140.1e-6]
     levels = [0.2503, 0.2501, 0.2502, 0.2500, 0.2496]

@@ -25,7 +25,7 @@ Chacyra is a 10-bit single-ended cyclic (algorithmic) ADC hard macro for a SKY13
 | core | `spice/core.spice`, `layout/core.py` | op-amp and stage joined, the one drawn cell |
 | ladder | `spice/ladder.spice` | eight res_high_po units, taps at 3/8 and 5/8, power-down switches |
 | comparator | `spice/comparator.spice` | StrongARM latch, SR output latch, decided flag (used twice) |
-| phasegen | `spice/phasegen.spice` | mode retiming flops, non-overlapping and bottom-plate phases, strobe, decision-gated DAC select |
+| phasegen | `spice/phasegen.spice` | mode retiming flops, phase roles on long-channel delay lines, non-overlapping and bottom-plate phases, strobe, decision-gated DAC select (301 devices) |
 | top | `spice/chacyra.spice` | the analog top that joins the blocks |
 | sequencer | `rtl/sequencer.sv` | release synchroniser, frame counter, signed-digit sum, CODE, DONE, READY |
 
@@ -48,21 +48,21 @@ A conversion is a frame of 16 phases of 1.25 us. The input is sampled on C1 and 
 
 ## Results
 
-The table is the spec/table.md that `signoff run signoff/chacyra.toml` wrote in the fresh-clone CI run of 2026-12-23 at 13:12 (`.ci/run` with an empty HOME on 8 cores, on the commit that gave the converter benches the extracted core). The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every bench, so the gain, phase-margin and settling rows are extracted figures. The other blocks (bias, power-down, ladder, comparators, phase generator) stay schematic, with junction areas and estimated wire loads, which is why signoff marks each row "met on the schematic". The rows of the model and the sequencer's bench and flow are not built yet and stand in `signoff/pending`.
+The table is the spec/table.md that `signoff run signoff/chacyra.toml` wrote in the fresh-clone CI run of 2026-12-23 at 18:40 (`.ci/run` with an empty HOME on 8 cores, on the commit that brought the hand-written phase generator). The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every bench, so the gain, phase-margin and settling rows are extracted figures. The other blocks (bias, power-down, ladder, comparators, phase generator) stay schematic, with junction areas and estimated wire loads, which is why signoff marks each row "met on the schematic". The last row keeps the crossing of fast devices, 85 C and a 1.62 V supply (`doc/crossings.md`). The rows of the model and the sequencer's bench and flow were not built in that run and stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Op-amp DC gain (extracted) | at least 72 | 74.172 | dB | ff_hot | 74.172 | 77.556 | met on the schematic |
 | Loop phase margin while amplifying, with the stage and comparator loads | at least 60 | 68.615 | deg | ff_hot | 68.615 | 87.955 | met on the schematic |
-| Residue error 1.0 us after each phase edge (extracted) | at most 0.5 | 0.3258 | LSB | ss_cold | 0.1684 | 0.3258 | met on the schematic |
-| Endpoint-fit error, 11 DC inputs from 5 to 95 % of range, typical | at most 2 | 0.5 | LSB | tt | 0.5 | 0.5 | met on the schematic |
-| Endpoint-fit error, 11 DC inputs from 5 to 95 % of range | at most 2 | 1 | LSB | ss_cold | 0.5 | 1 | met on the schematic |
-| Endpoint-fit error with device mismatch, 5 fixed seeds | at most 2 | 1.0998 | LSB | tt sample 2 | 0.5998 | 1.0998 | met on the schematic |
-| Analog supply current while converting | at most 60 | 32.466 | uA | tt | 32.466 | 32.466 | met on the schematic |
-| Analog supply current in power-down, fast corner at 85 C | at most 1000 | 44.749 | nA | ff_hot | 44.749 | 44.749 | met on the schematic |
+| Residue error 1.0 us after each phase edge (extracted) | at most 0.5 | 0.3339 | LSB | ss_cold | 0.1099 | 0.3339 | met on the schematic |
+| Endpoint-fit error, 11 DC inputs from 5 to 95 % of range, typical | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Endpoint-fit error, 11 DC inputs from 5 to 95 % of range | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Endpoint-fit error with device mismatch, 5 fixed seeds | at most 2 | 1 | LSB | tt sample 1 | 1 | 1 | met on the schematic |
+| Analog supply current while converting | at most 60 | 32.45 | uA | tt | 32.45 | 32.45 | met on the schematic |
+| Analog supply current in power-down, fast corner at 85 C | at most 1000 | 41.681 | nA | ff_hot | 41.681 | 41.681 | met on the schematic |
 | Sequencer leakage in power-down, reported beside the analog current | no limit |  | nA |  |  |  | not measured (stretch) |
-| Analog supply current in power-down, typical at 85 C | at most 100 | 10.757 | nA | tt temp=85 | 10.757 | 10.757 | met on the schematic (stretch) |
-| Release to the first valid code, from zero bias, worst release phase | at most 40 | 34.981 | us | ss_cold | 34.98 | 34.981 | met on the schematic |
+| Analog supply current in power-down, typical at 85 C | at most 100 | 8.3735 | nA | tt temp=85 | 8.3735 | 8.3735 | met on the schematic (stretch) |
+| Release to the first valid code, from zero bias, worst release phase | at most 40 | 34.981 | us | tt | 34.981 | 34.981 | met on the schematic |
 | First code after release or power-up against the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Release, or the end of a supply ramp, to every bias branch within 1 % of its settled current | at most 5 | 1.8236 | us | ss_cold | 1.3904 | 1.8236 | met on the schematic |
 | Worst INL over 40 capacitor-mismatch samples (model) | at most 1 |  | LSB |  |  |  | not measured |
@@ -75,10 +75,11 @@ The table is the spec/table.md that `signoff run signoff/chacyra.toml` wrote in 
 | Worst setup slack over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Residue error 1.0 us after each phase edge at the fast corner with a 1.62 V supply | at most 0.5 | 0.1916 | LSB | ff_hot vdd=1.62 | 0.1916 | 0.1916 | met on the schematic |
 
 The same run's `signoff run signoff/core.toml` found the drawn core clean in KLayout's and Magic's DRC, matched in netgen's LVS (14751 um2), and gave a DC gain of 77.19 dB at tt, 77.56 dB at ss_cold and 74.17 dB at ff_hot on the extracted core. signoff holds that row open because the gain bench takes its bias from the schematic bias block (see `signoff/pending`). The planted layout fault (a C2 unit drawn into C3) was caught by LVS, and the planted ladder fault by the power-down row.
 
-A whole CI run took 30.4 minutes in that run, and 34.2 minutes in a second fresh-clone run on the final commit (started at 13:48, SIGNOFF OPEN on both configurations), both while other simulations shared the machine. The longest single runs are `adc_dc` (12 to 16 minutes a corner or sample without device bypass) and `startup` (11 to 12).
+The whole CI run took 25.8 minutes, while three lower-priority jobs shared the machine. The longest single runs are `adc_dc` (about 10 minutes a corner or sample without device bypass) and `startup` (about 7).
 
 ## Use
 

@@ -70,6 +70,7 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - A pair at the end of a line drives only small gates, so its delay is set by its first inverter, whose PMOS is about half as strong as its NMOS. The strobe tap then rose at 6.4 ns and fell at 8.7 to 9.2 ns, wider than the plan's strobe window. A dummy inverter of the same length now loads the strobe tap, which gives 6.9 and 7.2 ns. The other line ends are set on the edge that their outputs use.
 - The XNOR that times the strobe first took the pair's middle node as the complement of the strobe tap. That node switches at half the pair's delay, so at every rising edge STROBE returned high at 2.4 ns. The complement now comes from an inverter on the tap.
 - With the DAC switches opening at the bottom-plate tap, a decision that came before that tap switched the level of a transfer that was still connected, and B2P pulsed at every falling edge at ss_cold in the `phasegen` bench. The top plate had already left X, but its floating node then follows the full level step, which we did not want to leave to the switch junctions. The DAC switch now opens about 1 ns after the top-plate tap (a 1 um pair), after its top plate has left X and before the strobe.
+- At a release the gated supply comes up with every delay line at zero, and while the lines settle the reset switch closed for 0.2 ns, opened and closed again at ff_hot in `startup` (CI run of 2026-12-23 at 18:40). All other switches stayed open and the first code was right, but the post took that opening for the end of a sampling phase and reported a 179.5 LSB shift of the first held input. The post now skips a reset shorter than 1 us, which gives 0.0055 LSB for that release. The pulse itself is left, since the stage is reset for four phases after it.
 - Mode changes at a rising edge can pass an intermediate phase in the decode. With the retimed bits arriving after ck, the C2-transfers role would pulse at the edge into FIRST, and with them arriving before the delayed clock the C3-transfers role would pulse at the edge into idle. The roles of the low half read ck, which leads the flops, and those of the high half read a clock delayed by a 0.5 um pair, which follows them, so no role passes a wrong value.
 
 ## Sequencer and benches
