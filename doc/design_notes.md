@@ -98,6 +98,7 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - The first `settle` post added each sample's shortfall once to the later final values. An unsettled phase also leaves X at minus the feedback factor times the error, and the capacitor that leaves X takes that charge along, so the carried error is about 1.45 times the shortfall and the figure read low. `settle` now clocks two conversions at 100 kHz (phases of 5 us, about 50 time constants at ss_cold) and reads each residue 1.0 us after its edge against the same phase 5 ns before it ends. The first conversion starts 1 mV above the upper threshold and the second 1 mV below the lower one. At tt on the first-version op-amp and phase generator it read 0.0934 LSB.
 - Device bypass moved one `adc_dc` code by 1 LSB at tt, so no bench uses it. Without it `adc_dc` took 11.7 minutes at tt on one thread with the first-version phase generator.
 - Tolerance check, at tt on the design of the commit that removed bypass: `adc_dc` at the default reltol and at reltol 1e-4 gave the same eleven codes (50 143 236 328 420 512 604 696 788 881 974, 0.80 LSB endpoint error), in 11.7 and 25.1 minutes. `settle` read 0.0934 LSB at the default reltol and 0.0924 LSB at 1e-4, with no phase moving by more than 0.043 LSB. Both benches keep the default reltol.
+- The tolerance check was repeated on the hand-written phase generator, with the sequencer's 1 ns cosimulation delay: `adc_dc` at tt gave the same eleven codes (52 143 236 328 421 513 605 697 789 883 974, 1.0 LSB endpoint error) at the default reltol in the CI run of 2026-12-23 at 18:40 and at reltol 1e-4 in a separate run, and `settle` at tt read 0.2315 and 0.2576 LSB, a change of 0.026 LSB.
 - `startup` reported only the code error, on an input 0.4 LSB from a code edge, which says little about how far the first conversion is from the settled ones. It now also reads VO held in P4 of the first conversion after each release against the fourth conversion of the first release (`sample_shift_lsb`). At tt the largest shift was 0.023 LSB on the first-version op-amp, and in the CI run of 13:12 it was at most 0.107 LSB (ff_hot), so nothing is left unsettled by the first sample. The release 20 ns before a rising edge, which has the least time to settle, now runs to its fourth code, and the other releases run to their first code only.
 - Mismatch sample 5 read 1.80 LSB in the first version's CI (codes 50 and 144 for the centres of codes 51 and 143). A run of the same sample (seed 5) at tt without bypass, on the netlist with the switch subcircuit, stepped the input over 38 code centres from 40 to 151. Every code came out exactly 1 LSB below the ideal one, so the transfer carries a constant offset there and no decision boundary carries a step. The earlier +1 at code 143 did not appear. That run differed from the CI run in two ways (device bypass was on in the CI run, and the instance order, which sets each device's draw, changed with the switch subcircuit), and we did not separate them. In the fresh-clone CI run of 2026-12-23 at 13:12, without bypass and with the drawn core, sample 5 read 1.00 LSB and the worst sample 1.10 LSB.
 
