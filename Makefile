@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all rtl layout blocks crossings test clean
+.PHONY: all rtl layout flow blocks crossings test clean
 
 all: rtl layout
 
@@ -12,6 +12,12 @@ rtl: build/rtl/sequencer_cosim.vvp
 build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s sequencer_cosim -o $@ $^
+
+# SEQUENCER THROUGH THE STOCK FLOW
+flow: build/flow/reports/sky130hd/sequencer/base/6_corner_slack.rpt
+
+build/flow/reports/sky130hd/sequencer/base/6_corner_slack.rpt: rtl/sequencer.sv $(wildcard flow/*)
+	sh flow/run.sh
 
 # DRAWN CORE
 layout: build/gds/core.gds
@@ -39,7 +45,7 @@ crossings: all
 	done
 
 # TESTS
-test: all
+test: all flow
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/core.toml
 	signoff run signoff/chacyra.toml
