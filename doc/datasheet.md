@@ -1,0 +1,128 @@
+# Chacyra datasheet
+
+Chacyra is a 10-bit single-ended cyclic ADC hard macro for SKY130 microcontrollers. It converts at 50 kS/s from a 400 kHz clock, eight clocks per code, and draws about 32 uA from its 1.8 V analog supply while converting. EN or RSTN low powers it down to leakage. After a release it restarts from a dead bias and raises READY with its first valid code, at most 14 clocks (35 us) later. There is no trim, so every error below is untrimmed.
+
+One two-stage Miller op-amp and three equal 1 pF MIM capacitors resolve 1.5 bits in every half clock. C2 and C3 trade places as sampling and transferring capacitors while C1 holds the residue, and two StrongARM comparators at VCM plus and minus VREF/4 choose the DAC level of each phase. A synthesisable SystemVerilog sequencer assembles the ten redundant signed digits into the code.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | analog blocks |
+| VDDD, VSSD | supply | sequencer, same level as VDDA |
+| VIN | input | analog input, VREFN to VREFP |
+| VREFP, VREFN, VCM | input | references, VCM + VREF, VCM - VREF and VCM |
+| CLK | input | conversion clock, 50 % duty |
+| RSTN | input | system reset, low active, asynchronous |
+| EN | input | converter enable, asynchronous, low for power-down |
+| CODE[9:0] | output | last code, straight binary |
+| DONE | output | one-clock pulse with each new code |
+| READY | output | high from the first valid code after a release until EN or RSTN falls |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 400 | | kHz |
+| VCM | | 0.9 | | V |
+| VREF (VREFP - VCM = VCM - VREFN) | | 0.5 | | V |
+| VIN | VREFN | | VREFP | V |
+| VIN source resistance | | | 1 | kohm |
+| Reference source resistance, with 100 nF decoupling at each pin | | | 50 | ohm |
+
+One LSB is 2 VREF / 1024, 0.977 mV at VREF = 0.5 V. The code of an input is floor((VIN - VREFN) / LSB + 1/4) for an ideal converter, so the lower edge of code c lies at VREFN + (c - 1/4) LSB.
+
+## Timing
+
+A conversion frame is 16 phases of 1.25 us, two per clock, and P0 starts on a rising edge of CLK. The sequencer launches each mode on the falling edge before it, and the phase generator retimes it on the rising edge.
+
+```
+CLK      _|~~~~|____|~~~~|____|~~~~|____|~~~~|____| ... |~~~~|____|~~~~|____|~~~~|
+phase      P0   P1   P2   P3   P4   P5   P6   P7         P12  P13  P14  P15  P0
+mode      |<----- SAMPLE ---->|<- FIRST ->|<-- CONV ...   ---->|<- idle -->|
+          VIN on C1, C2, op-amp reset   d1   d2   d3 ...         d10        CODE, DONE
+```
+
+- P0 to P3: VIN is sampled on C1 and C2 with the op-amp in unity-gain reset.
+- P4: C1 is flipped across the op-amp and holds VIN - VCM, and d1 is decided at its end.
+- P5 to P13: each phase doubles the residue and subtracts the DAC level of the decision before it. The decision of each phase is taken at the edge that ends it.
+- P14, P15: idle. CODE is registered and DONE pulses on the rising edge that ends P15.
+
+Within each phase the switches change in this order after the clock edge (figures at tt from the `phasegen` bench run of 2026-12-23 through `signoff sim bench/blocks.toml phasegen`): top plates open at 2.6 to 4.0 ns, the leaving DAC switch opens at 4.1 to 4.4 ns, the comparators strobe at 7.0 to 7.3 ns, bottom plates open at 10.2 to 11.9 ns, new top plates close at 15.0 to 16.0 ns, the new sampling capacitor's bottom plate closes to VO at 39.7 to 39.8 ns, and the transfer closes at 37.8 ns or once both comparators have decided, and at 69.6 ns at the latest.
+
+A release and its first code:
+
+```
+EN/RSTN  ____|~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+bias     ____/~~~~~~~~~~ (settled within 2 us) ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+CLK      two clocks of synchroniser, four of sampling reset, then frames
+mode     SAMPLE .............................. | frame 1 (8 clocks) ...|
+READY    ____________________________________________________________|~~~~~~~~~~~
+                                             first code 32.5 to 35.0 us after the release
+```
+
+## Electrical characteristics
+
+The transistor figures come from the fresh-clone CI run of 2026-12-23 at 18:40 (`signoff run signoff/chacyra.toml`, spec/values.csv). The tt column is the typical value and the ss_cold and ff_hot columns are the extremes of process, supply and temperature: ss at 1.62 V and -40 C with high R and C, ff at 1.98 V and 85 C with low R and C. The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every bench, and the bias, power-down, ladder, comparator and phase-generator blocks are schematics with junction areas and estimated wire loads.
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | From |
+|---|---|---|---|---|---|---|---|
+| Op-amp DC gain |  | 77.19 | 77.56 | 74.17 | at least 72 | dB | extracted core |
+| Loop phase margin, lower of reset and amplifying |  | 76.55 | 87.96 | 68.61 | at least 60 | deg | extracted core |
+| Residue error 1.0 us after each phase edge |  | 0.2315 | 0.3339 | 0.1099 | at most 0.5 | LSB | extracted core |
+| Residue error at ff_hot, 1.62 V | VDDA 1.62 V | | | 0.1916 | at most 0.5 | LSB | extracted core |
+| Endpoint-fit error, 11 DC inputs |  | 1 | 1 | 1 | at most 2 | LSB | extracted core, schematic blocks |
+| Endpoint-fit error with mismatch, 5 samples at tt | worst of 5 seeds | 1 | | | at most 2 | LSB | extracted core, schematic blocks |
+| Analog supply current while converting |  | 32.45 |  |  | at most 60 | uA | extracted core, schematic blocks |
+| Analog power-down current |  |  |  | 41.68 | at most 1000 | nA | schematic blocks, extracted core |
+| Analog power-down current, tt at 85 C | 85 C | 8.373 | | | at most 100 (stretch) | nA | schematic blocks, extracted core |
+| Release to first valid code |  | 34.98 | 34.98 | 34.98 | at most 40 | us | extracted core, schematic blocks |
+| First code against the settled code |  | 0 | 0 | 0 | at most 1 | LSB | extracted core, schematic blocks |
+| Bias settling after release or supply ramp |  | 1.511 | 1.824 | 1.39 | at most 5 | us | schematic |
+
+The model, sequencer and flow figures below come from their bring-up runs of 2026-12-23, before any CI run held them (runs named in each row). The model's linearity rows are not met yet (see the pending list of the repository).
+
+| Parameter | Figure | Limit | Unit | From | Run |
+|---|---|---|---|---|---|
+| INL, model, tt nominal and mismatch samples 1 and 2 | 2.17 to 2.26 | at most 1 (40 samples) | LSB | model | `signoff sim` of the `model` bench at tt, samples 0 to 2 |
+| DNL, model, same runs | 0.95 to 1.00 | at most 0.75 (40 samples) | LSB | model | same runs |
+| SNDR, model, near-full-scale sine, noise estimated from .noise | 53.2 to 53.6 | at least 58 (stretch) | dB | model | same runs |
+| Sequencer bench failures, checks, unknown outputs after reset | 0, 74178, 0 | 0, at least 1000, 0 | | RTL in Icarus | `signoff sim` of `sequencer_tb` |
+| Worst setup slack, slow and fast corners, 5 % derate | 17.98 | at least 0 | ns | stock OpenROAD flow, sky130hd | `sequencer_flow` after `make flow` |
+| Worst hold slack, same | 0.169 | at least 0 | ns | same | same |
+| Routing, DRC and antenna violations | 0 | 0 | | same | same |
+| Sequencer leakage in power-down | not measured | reported | nA | | |
+
+ngspice has no periodic noise analysis, so the model's noise is an estimate from a `.noise` run of the stage.
+
+## Curves
+
+The curves are drawn by `scripts/datasheet_plots.py` from the run folders of the CI run of 2026-12-23 at 18:40, except the model curve, which comes from the bring-up run of the `model` bench at tt, and the loop gain, from a run of `opamp_ac` at tt on the same commit with the loop written out.
+
+INL and DNL against code from the model at tt, from a code-density ramp through the real sequencer RTL (the model bench at tt, nominal sample). The steps near codes 384 and 640 lie at the first decision's thresholds.
+
+![INL and DNL of the model](datasheet_linearity.png)
+
+Code error of the transistor conversions of `adc_dc` against the ideal code of each input, at the three corners.
+
+![Code error](datasheet_code_error.png)
+
+The slowest residue of `settle` at ss_cold, against its final value, with the 1.0 us reading time and the 0.5 LSB row marked.
+
+![Settling at ss_cold](datasheet_settling.png)
+
+A release from power-down to READY at tt (`startup`, the release 20 ns before a rising edge).
+
+![Release](datasheet_release.png)
+
+Loop gain of the op-amp in the amplifying configuration at tt, with the stage and comparator loads (`opamp_ac`).
+
+![Loop gain](datasheet_loop_gain.png)
+
+## Layout
+
+The op-amp and the switched-capacitor stage are drawn as one cell (`layout/core.py`), 14751 um2, with the twelve capacitor units in a common-centroid array ringed by dummies. KLayout's and Magic's DRC are clean and netgen's LVS matches. The other blocks are schematic.
+
+![Drawn core](core_layout.png)
