@@ -28,6 +28,8 @@ Chacyra is a 10-bit single-ended cyclic (algorithmic) ADC hard macro for a SKY13
 | phasegen | `spice/phasegen.spice` | mode retiming flops, phase roles on long-channel delay lines, non-overlapping and bottom-plate phases, strobe, decision-gated DAC select (301 devices) |
 | top | `spice/chacyra.spice` | the analog top that joins the blocks |
 | sequencer | `rtl/sequencer.sv` | release synchroniser, frame counter, signed-digit sum, CODE, DONE, READY |
+| model | `model/chacyra_model.sv` | real-number model of the residue recursion with C1, C2, C3, Cp, A(VO), stage offsets and both thresholds |
+| sequencer flow | `flow/` | the stock OpenROAD flow for sky130hd at the slow and fast corners, `make flow` |
 
 ## Pins
 
@@ -81,6 +83,8 @@ The same run's `signoff run signoff/core.toml` found the drawn core clean in KLa
 
 The whole CI run took 25.8 minutes, while three lower-priority jobs shared the machine. The longest single runs are `adc_dc` (about 10 minutes a corner or sample without device bypass) and `startup` (about 7).
 
+The datasheet is `doc/datasheet.md`.
+
 ## Use
 
 Set-up on a fresh machine of this kind (Debian with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog and `signoff` installed):
@@ -125,6 +129,7 @@ make test
 | Magic, netgen and KLayout | DRC, LVS and capacitance extraction of the drawn core, run by `signoff` |
 | KLayout's Python module (`$PYTHON_EXE`) | `layout/core.py` and the layout picture |
 | Python 3 with pytest | post-processing scripts and their tests |
+| Yosys and OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`) | the sequencer's stock flow, `make flow` |
 | GNU make | builds |
 
 No bench uses ngspice's device bypass, which moved a code at tt. The design notes record the tolerance check that keeps the default reltol.
