@@ -46,7 +46,6 @@ class Corner:
         self.header = setting("SIGNOFF_HEADER")
         self.netlist = setting("SIGNOFF_NETLIST")
         self.folder = setting("SIGNOFF_DIR")
-        self.name = setting("SIGNOFF_CORNER")
         self.vdd = float(setting("SIGNOFF_VDD"))
         self.vcm = float(setting("SIGNOFF_VCM"))
         self.vref = float(setting("SIGNOFF_VREF"))
@@ -313,6 +312,10 @@ vstb stb_src 0 pulse(0 {{vdd}} 0 0.5n 0.5n 5n {STROBE_PERIOD * 1e6}u)
 rstb stb_src STB_G 100
 xstb_p STROBE STB_G VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstb_n STROBE STB_G 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* At the default trtol of 7 some strobes were taken in too few steps and a decision 8 mV from
+* the threshold came out wrong at ss_cold, so this deck runs at trtol 1 as the stage run does.
+.option trtol=1
 
 .control
 set num_threads=1

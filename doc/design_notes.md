@@ -102,3 +102,12 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - `startup` reported only the code error, on an input 0.4 LSB from a code edge, which says little about how far the first conversion is from the settled ones. It now also reads VO held in P4 of the first conversion after each release against the fourth conversion of the first release (`sample_shift_lsb`). At tt the largest shift was 0.023 LSB on the first-version op-amp, and in the CI run of 13:12 it was at most 0.107 LSB (ff_hot), so nothing is left unsettled by the first sample. The release 20 ns before a rising edge, which has the least time to settle, now runs to its fourth code, and the other releases run to their first code only.
 - Mismatch sample 5 read 1.80 LSB in the first version's CI (codes 50 and 144 for the centres of codes 51 and 143). A run of the same sample (seed 5) at tt without bypass, on the netlist with the switch subcircuit, stepped the input over 38 code centres from 40 to 151. Every code came out exactly 1 LSB below the ideal one, so the transfer carries a constant offset there and no decision boundary carries a step. The earlier +1 at code 143 did not appear. That run differed from the CI run in two ways (device bypass was on in the CI run, and the instance order, which sets each device's draw, changed with the switch subcircuit), and we did not separate them. In the fresh-clone CI run of 2026-12-23 at 13:12, without bypass and with the drawn core, sample 5 read 1.00 LSB and the worst sample 1.10 LSB.
 
+## Model
+
+- The first stage run of the model bench kept ngspice's default trtol of 7, because no code model was in its deck. Steps of up to 50 ns passed over some 5 ns strobes, and a latch kept its old decision at 74 mV of overdrive. The stage and threshold decks now run at trtol 1, the value that d_cosim sets in the converter benches.
+- P5 was first predicted from the P4 residue and missed the transistors by up to 4 mV. P4 carries about -5 mV that the moving B1 and B3 plates couple into C2's floating bottom plate, and that charge leaves when the plate is driven. P5 is now predicted from VIN and the sampling capacitance measured with VIN driven, and matches within 0.5 mV at three inputs.
+- The capacitor that samples VO couples 4.3 fF from its bottom plate to X, and that plate holds the previous DAC level. With that term the rms residual of the model against 24 transistor transfers fell from 1.8 to 0.9 mV.
+- An AC measurement of C1 with the op-amp output free picked up the output-to-X coupling times the gain. The output is now tied to VO at its operating point.
+- The model reads C1 = 1024.1 fF against C2 = C3 = 1015.8 fF from the extracted core at tt, and the INL steps by about 1.5 LSB at codes 384 and 641, where codes go missing (INL 2.17 LSB, DNL 1.00 LSB at tt in the bring-up run). A least-squares fit over 24 transistor transfers gives the same ratio (0.9916 against 0.9919). The difference most likely comes from the 14.6 fF that the X route couples to the C1 bottom-plate line, and the next layout attempt moves that route.
+- The stage offsets it extracts differ by about 0.7 mV between trtol 1 and a run with a 1 ns step limit, and no reltol check of them has been made yet.
+
