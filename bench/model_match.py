@@ -24,7 +24,18 @@ def transistor_deck(corner, conversions):
     """bench/adc_dc.sp with its includes written out around the corner's header and netlist."""
     deck = read("bench/adc_dc.sp")
     board = read("bench/board.inc")
-    cosim = read("bench/sequencer_cosim.inc").replace("$ROOT", model.ROOT)
+    # ngspice lower-cases a path in sim_args, so the compiled sequencer is linked into the
+    # run folder under a lower-case name and named relative to it.
+    vvp = os.path.join(model.ROOT, "build", "rtl", "sequencer_cosim.vvp")
+    if not os.path.isfile(vvp):
+        raise model.BenchError(f"missing {vvp}; run make rtl")
+    link = os.path.join(corner.folder, "sequencer_cosim.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(vvp, link)
+    cosim = read("bench/sequencer_cosim.inc").replace("$ROOT/build/rtl/sequencer_cosim.vvp", "./sequencer_cosim.vvp")
+    if "$ROOT" in cosim:
+        raise model.BenchError("bench/sequencer_cosim.inc names another file under $ROOT")
     board = board.replace(".include spice/chacyra.spice\n", model.top_level())
     board = board.replace(".include bench/sequencer_cosim.inc\n", cosim)
     if ".include" in board:
