@@ -14,9 +14,12 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	$(IVERILOG) -g2012 -s sequencer_cosim -o $@ $^
 
 # SEQUENCER THROUGH THE STOCK FLOW
+FLOW_SOURCES = rtl/sequencer.sv flow/run.sh flow/config.mk flow/constraint.sdc \
+	flow/clock_gate.tcl flow/clock_gate_map.v flow/corner_slack.tcl
+
 flow: build/flow/reports/sky130hd/sequencer/base/6_corner_slack.rpt
 
-build/flow/reports/sky130hd/sequencer/base/6_corner_slack.rpt: rtl/sequencer.sv $(wildcard flow/*)
+build/flow/reports/sky130hd/sequencer/base/6_corner_slack.rpt: $(FLOW_SOURCES)
 	sh flow/run.sh
 
 # DRAWN CORE
