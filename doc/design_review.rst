@@ -80,7 +80,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 14
      - The whole CI took 25.8 to 32.4 minutes before the core, the model and the flow existed. ``phasegen`` held 517 of about 850 devices, and the planted C3 fault reran ``adc_dc``.
      - serious
-     - A hand-written ``phasegen`` of 301 devices, faults aimed at rows with few runs, and only the slower-settling release of ``startup`` runs to its fourth code.
+     - A hand-written ``phasegen`` of 357 devices, faults aimed at rows with few runs, and only the slower-settling release of ``startup`` runs to its fourth code.
      - The timed fresh-clone CI run in the README.
    * - 15
      - A C3 unit missing from ``scstage.spice`` would leave the drawn array, and so the extracted core that every bench reads, unchanged, so the first version's circuit fault stops being caught once the core is drawn.

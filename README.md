@@ -25,7 +25,7 @@ Chacyra is a 10-bit single-ended cyclic (algorithmic) ADC hard macro for a SKY13
 | core | `spice/core.spice`, `layout/core.py` | op-amp and stage joined, the one drawn cell |
 | ladder | `spice/ladder.spice` | eight res_high_po units, taps at 3/8 and 5/8, power-down switches |
 | comparator | `spice/comparator.spice` | StrongARM latch, SR output latch, decided flag (used twice) |
-| phasegen | `spice/phasegen.spice` | mode retiming flops, phase roles on long-channel delay lines, non-overlapping and bottom-plate phases, strobe, decision-gated DAC select (301 devices) |
+| phasegen | `spice/phasegen.spice` | mode retiming flops, phase roles on long-channel delay lines, non-overlapping and bottom-plate phases, strobe, decision-gated DAC select (357 devices) |
 | top | `spice/chacyra.spice` | the analog top that joins the blocks |
 | sequencer | `rtl/sequencer.sv` | release synchroniser, frame counter, signed-digit sum, CODE, DONE, READY |
 | model | `model/chacyra_model.sv` | real-number model of the residue recursion with C1, C2, C3, Cp, A(VO), stage offsets and both thresholds |

@@ -65,7 +65,7 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - Park and DAC opening came from the same tap and overlapped by 0.14 ns. The park term is delayed by two more inverters.
 - Inverters with l=20 gave NaN at ss_cold and a failed operating point. Delay stages are at most l=8.
 - A first hand-written phase generator of about 210 devices timed its long taps with NMOS-driven ramps. Their delays spread by about 1.2 times between ss and ff at best, and reading a ramp near VDD minus the PMOS threshold widened that to 1.8 times, so the floor, VO-close and ceiling taps could not all sit inside the plan's windows at all three corners.
-- The generated netlist (517 devices) carried the clock and two mode lines through every tap and decoded the phases again at each tap. The hand-written `phasegen` retimes the mode in two flops, decodes five phase roles once (sampling, C2 on X, C2 transfers, C3 transfers, C3 samples VO) and delays the roles instead, in 301 devices. That is above the plan's 280, mostly for the 17 output pull-downs that power-down needs and the complements of the tap signals.
+- The generated netlist (517 devices) carried the clock and two mode lines through every tap and decoded the phases again at each tap. The hand-written `phasegen` retimes the mode in two flops, decodes five phase roles once (sampling, C2 on X, C2 transfers, C3 transfers, C3 samples VO) and delays the roles instead, in 357 devices. That is above the plan's 280: the 17 output pull-downs that power-down needs, the complement inverters on the taps, the two retiming flops with their reset (40 devices) and the 22 long-channel pairs (88 devices) take most of it. An earlier count of 301 missed every instance line that carried a comment.
 - Pairs of equal long-channel inverters track the corners well. A pair driving an equal pair gave 4.10 ns at tt, 5.52 ns at ss_cold and 3.40 ns at ff_hot at l=2, a spread of 1.62 times, and the same held from l=1 to l=6.
 - A pair at the end of a line drives only small gates, so its delay is set by its first inverter, whose PMOS is about half as strong as its NMOS. The strobe tap then rose at 6.4 ns and fell at 8.7 to 9.2 ns, wider than the plan's strobe window. A dummy inverter of the same length now loads the strobe tap, which gives 6.9 and 7.2 ns. The other line ends are set on the edge that their outputs use.
 - The XNOR that times the strobe first took the pair's middle node as the complement of the strobe tap. That node switches at half the pair's delay, so at every rising edge STROBE returned high at 2.4 ns. The complement now comes from an inverter on the tap.
