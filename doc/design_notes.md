@@ -76,6 +76,8 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 ## Sequencer and benches
 
 - With the hand-written phase generator, `adc_dc` at ff_hot once gave code 792 for the input at the centre of code 604. The comparators had decided that conversion correctly: replayed in Icarus alone, with the same CLK, HI and LO edges, the sequencer gave 605. ngspice had logged "XSPICE time is behind vtime" at the falling edge that ended that conversion's P4. d_cosim cannot take back a time step, and when the sequencer answered later in a step than its output delay, the step was cut short, after which the sequencer no longer saw its inputs as they were. The cosimulation delay is now 1 ns, about the clock-to-output delay of the synthesized sequencer, so an answer passes without cutting the step. The same bench then read an endpoint error of 1 LSB at ff_hot, with no such message.
+- In the stock flow, read_slang gave the clock-gate instance a name of its own, so a techmap by module name matched nothing and the clock gate was built from a dlxtn_1 latch and an AND gate. `flow/clock_gate.tcl` gives the instance one cell type before the techmap, and the flow stops unless exactly one sky130_fd_sc_hd__dlclkp_1 results.
+- The sky130hd cells are slower cold at the low supply and faster hot at the high one (an inv_2 rises in 33.8 ps at ss_n40C_1v60 against 27.3 ps at ss_100C_1v60), so the flow's slow and fast corners are ss_n40C_1v60 and ff_100C_1v95.
 - Icarus reported "time reversal" at ss_cold when ngspice backed off 46 ps after Icarus had advanced at 1 ps precision. The cosimulation module runs at 100 ps precision.
 - d_cosim does not survive ngspice's reset, so a deck that reran the converter after alterparam lost its sequencer. Each bench is now one transient: `settle` runs the same conversion at 400 kHz and then at 40 kHz, and `startup` makes its three starts one after another.
 - The whole converter took 17 minutes of CPU for the eleven conversions of `adc_dc` at tt with the default sparse solver. KLU takes about a tenth off, and device bypass in `adc_dc` and `startup` about 40 % more. Bypass moved one of the eleven codes by 1 LSB at tt, so the benches that measure settling, gain and currents run without it.
