@@ -2,9 +2,9 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all rtl layout flow blocks crossings test clean
+.PHONY: all rtl cells layout flow blocks crossings test clean
 
-all: rtl layout
+all: rtl cells layout
 
 # SEQUENCER UNDER D_COSIM
 rtl: build/rtl/sequencer_cosim.vvp
@@ -12,6 +12,13 @@ rtl: build/rtl/sequencer_cosim.vvp
 build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s sequencer_cosim -o $@ $^
+
+# SEQUENCER ON KIT CELLS, FOR ITS POWER-DOWN CURRENT
+cells: build/sequencer/sequencer_cells.spice
+
+build/sequencer/sequencer_cells.spice: rtl/sequencer.sv flow/sequencer_spice.py flow/synth_cells.tcl \
+	flow/clock_gate.tcl flow/clock_gate_map.v
+	$(PYTHON) flow/sequencer_spice.py $@
 
 # SEQUENCER THROUGH THE STOCK FLOW
 FLOW_SOURCES = rtl/sequencer.sv flow/run.sh flow/config.mk flow/constraint.sdc \

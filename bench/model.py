@@ -179,10 +179,10 @@ echo "gain_{index} = $&tmp\"""")
 * In the order of the top level, so that every device takes its mismatch draw from there.
 xbias VBN VBP PD PDB VDDA 0 bias
 xpowerdown EN RSTN PD PDB VBN VBP VDDA 0 powerdown
-xcore VIN VREFP VCM VREFN X OUT VO {' '.join(PHASES)} VBN VDDA 0 core
 xladder VREFP VREFN VTH_HI VTH_LO PD PDB VDDA 0 ladder
 xcomp_hi VO VTH_HI 0 HI HI_B VALID_HI VDDA 0 comparator
 xcomp_lo VO VTH_LO 0 LO LO_B VALID_LO VDDA 0 comparator
+xcore VIN VREFP VCM VREFN X OUT VO {' '.join(PHASES)} VBN VDDA 0 core
 
 * LOOP
 * The inductor closes the op-amp's DC loop from OUT to X and is open at the AC frequencies.
@@ -289,8 +289,9 @@ def thresholds_deck(corner, starts, step, count):
 
 {references()}
 * BLOCKS
-* The core is left out, although the ladder and comparators then take other mismatch draws than
-* at the top level, because it would take four fifths of this run's time.
+* In the order of the top level, where the stage comes after the comparators, so each device
+* takes its mismatch draw from there. The stage itself is left out, as it would take four fifths
+* of this run's time.
 xbias VBN VBP PD PDB VDDA 0 bias
 xpowerdown EN RSTN PD PDB VBN VBP VDDA 0 powerdown
 xladder VREFP VREFN VTH_HI VTH_LO PD PDB VDDA 0 ladder
@@ -374,7 +375,7 @@ def search_thresholds(corner):
 
 # STAGE OFFSET
 
-STAGE_FIRST_EDGE = 5e-6          # rising edge into P4
+STAGE_FIRST_EDGE = 2.5e-6        # rising edge into P4
 STAGE_LAST_PHASE = 11            # the run stops after the decision that ends it
 DECISION_MARGIN = 10e-3          # overdrive beyond which a decision must follow the residue, V
 OFFSET_SPREAD = 3e-3             # largest offset of one phase from its parity's mean, V
@@ -395,13 +396,14 @@ def stage_deck(corner):
 .include {corner.netlist}
 {top_level()}
 * SUPPLY, CLOCK AND CONTROLS
-* RSTN releases the macro from a dead bias, which settles long before sampling ends.
+* The run starts from the operating point with the macro enabled, so the bias is settled from
+* the start. A release from a dead bias 4.8 us before P4 gave the same offsets within 0.02 mV.
 vvdda VDDA 0 {{vdd}}
 vclk clk_src 0 pulse(0 {{vdd}} 0 5n 5n 1.245u 2.5u)
 rclk clk_src CLK 1k
 ven en_src 0 {{vdd}}
 ren en_src EN 1k
-vrstn rstn_src 0 pwl(0 0 0.2u 0 0.205u {{vdd}})
+vrstn rstn_src 0 {{vdd}}
 rrstn rstn_src RSTN 1k
 
 * MODES
@@ -431,7 +433,10 @@ xdut VIN VREFP VCM VREFN CLK EN RSTN SAMPLE FIRST CONV HI LO VDDA 0 chacyra
 * Without a code model in the deck ngspice keeps its default trtol of 7, where steps of up to
 * 50 ns passed over some 5 ns strobes and left a latch at its old decision. The converter
 * benches run at the trtol of 1 that d_cosim sets, and so does this one.
-.option trtol=1
+* With the trapezoidal rule one mismatch sample flipped a held retiming flop in a single 0.9 ns
+* step over the DAC drivers' switching; at reltol 1e-4, or with Gear, it held. Gear costs about
+* half as much time again.
+.option trtol=1 method=gear
 
 .control
 set num_threads=1

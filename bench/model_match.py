@@ -8,6 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import model  # noqa: E402
+import writeout  # noqa: E402
 from meas import conversion, endpoint, waveform  # noqa: E402
 
 DIGITAL = ["sample", "done"] + [f"code{bit}" for bit in range(9, -1, -1)] + ["vin"]
@@ -15,40 +16,14 @@ CONVERSION_TIME = 20e-6
 STOP = 239.5e-6            # the transient of bench/adc_dc.sp
 
 
-def read(path):
-    with open(os.path.join(model.ROOT, path)) as handle:
-        return handle.read()
-
-
 def transistor_deck(corner, conversions):
-    """bench/adc_dc.sp with its includes written out around the corner's header and netlist."""
-    deck = read("bench/adc_dc.sp")
-    board = read("bench/board.inc")
-    # ngspice lower-cases a path in sim_args, so the compiled sequencer is linked into the
-    # run folder under a lower-case name and named relative to it.
-    vvp = os.path.join(model.ROOT, "build", "rtl", "sequencer_cosim.vvp")
-    if not os.path.isfile(vvp):
-        raise model.BenchError(f"missing {vvp}; run make rtl")
-    link = os.path.join(corner.folder, "sequencer_cosim.vvp")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(vvp, link)
-    cosim = read("bench/sequencer_cosim.inc").replace("$ROOT/build/rtl/sequencer_cosim.vvp", "./sequencer_cosim.vvp")
-    if "$ROOT" in cosim:
-        raise model.BenchError("bench/sequencer_cosim.inc names another file under $ROOT")
-    board = board.replace(".include spice/chacyra.spice\n", model.top_level())
-    board = board.replace(".include bench/sequencer_cosim.inc\n", cosim)
-    if ".include" in board:
-        raise model.BenchError("bench/board.inc includes a file that this bench does not write out")
-    title, rest = deck.split("\n", 1)
-    if ".include bench/board.inc\n" not in rest:
-        raise model.BenchError("bench/adc_dc.sp no longer includes bench/board.inc")
-    rest = rest.replace(".include bench/board.inc\n", board)
+    """bench/adc_dc.sp written out, with its transient cut to the first conversions."""
+    text = writeout.board_deck(corner, "bench/adc_dc.sp")
     stop = STOP - (len(endpoint.ideal_codes()) - conversions) * CONVERSION_TIME
-    rest, count = re.subn(r"^tran 50n 239\.5u$", f"tran 50n {stop * 1e6:.1f}u", rest, flags=re.M)
+    text, count = re.subn(r"^tran 50n 239\.5u$", f"tran 50n {stop * 1e6:.1f}u", text, flags=re.M)
     if count != 1:
         raise model.BenchError("bench/adc_dc.sp no longer runs its transient as tran 50n 239.5u")
-    return f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{rest}"
+    return text
 
 
 def main():

@@ -12,6 +12,11 @@ PATTERN = [
     [3, 2, 1],
 ]
 CAP_SIDE = 11.03  # cap_mim_m3_1 w = l, 250 fF
+# C1 is trimmed by 2.15 fF a unit. During a transfer the bottom plate of the capacitor that holds
+# the residue sits on VO beside X and the top plate that transfers, which adds about 8 fF to C1
+# and not to C2 or C3 (extracted: C1 1024.2 fF against 1015.8 fF). The DAC step was 0.8 % short.
+C1_SIDE = 10.985
+SIDE = {1: C1_SIDE, 2: CAP_SIDE, 3: CAP_SIDE}
 TOP_NET = {1: "X", 2: "T2", 3: "T3"}
 BOTTOM_NET = {1: "B1", 2: "B2", 3: "B3"}
 
@@ -391,7 +396,7 @@ def capacitor_array(cell, pattern):
             if not is_dummy(row, column):
                 capacitor = pattern[row - 1][column - 1]
                 bar_y = y + BAR_OFFSET[TOP_NET[capacitor]]
-                mim(cell, x, y, band=(bar_y - 1.0, bar_y + 1.0))
+                mim(cell, x, y, side=SIDE[capacitor], band=(bar_y - 1.0, bar_y + 1.0))
                 continue
             if column == COLUMNS - 1 and 0 < row < ROWS - 1:
                 band = (y + DUMMY_BAND[0], y + DUMMY_BAND[1])
