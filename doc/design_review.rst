@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding below came with a failing case worked by hand, and the plan was changed as stated. Rows 1 to 10 come from that review. Rows 11 to 23 come from the review of the first transistor-level version, which read its netlists, benches and waveforms, reran its CI and simulated held-out cases. Row 24 came from a second reading of the plan. The runs named in the last column are the ones that must show the fix, and a run that belongs to a part not built yet is marked so and stands in the pending list.
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding below came with a failing case worked by hand, and the plan was changed as stated. Rows 1 to 10 come from that review. Rows 11 to 23 come from the review of the first transistor-level version, which read its netlists, benches and waveforms, reran its CI and simulated held-out cases. Row 24 came from a second reading of the plan. Rows 25 to 29 came up while the model and the sequencer's power-down run were built. The runs named in the last column are the ones that must show the fix, and a run that belongs to a part not built yet is marked so and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - With EN the only reset and EN high while the supplies ramp, the synchroniser can come up set and READY can rise with a code made of random digits.
      - serious
      - An RSTN pin clears the sequencer and gates ``phasegen`` together with EN.
-     - ``startup``, supply-ramp run with EN high and RSTN released after the ramp. The sequencer bench that starts with every flop unknown is not built yet.
+     - ``startup``, supply-ramp run with EN high and RSTN released after the ramp, and the reset test of ``sequencer_tb``, which starts with every flop unknown.
    * - 5
      - At ss_cold a comparator takes 28 to 36 ns at 1 mV overdrive, so a fixed transfer time could send the bottom plate to a stale level first.
      - minor
@@ -41,17 +41,17 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The closed form of the memory term has the wrong sign on the Cp term and divides by the residue, which is zero at mid-scale.
      - minor
      - The model uses the explicit charge balance at X.
-     - ``model_match`` (not built yet).
+     - ``model_match`` at every corner.
    * - 7
      - The residue reaches 1.405 V, where the output PMOS may leave saturation at ss_cold, while the model carried one gain.
      - minor
      - ``opamp_ac`` also prints the gain at 0.4 V and 1.4 V, and the model takes the gain as a function of the output.
-     - ``opamp_ac`` at ss_cold. The model's use of it is not built yet.
+     - ``opamp_ac`` at ss_cold, and the gain runs of the ``model`` bench at five output levels.
    * - 8
      - With CLK running in power-down, about 60 sequencer flops would draw about 1.1 uA at ff_hot.
      - minor
      - The sequencer clock is gated by EN through a latch-based clock gate, and ``powerdown`` reports the leakage of the synthesized sequencer beside the analog current.
-     - ``powerdown`` at ff_hot. The sequencer leakage figure is not built yet.
+     - ``powerdown`` at ff_hot, which runs the synthesized sequencer in a deck of its own.
    * - 9
      - A release just after a rising edge gives the longest time to the first code, and one just before it the shortest time to settle.
      - minor
@@ -86,7 +86,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A C3 unit missing from ``scstage.spice`` would leave the drawn array, and so the extracted core that every bench reads, unchanged, so the first version's circuit fault stops being caught once the core is drawn.
      - serious
      - The C3 fault gives way to a layout fault (a C2 unit wired into C3 in the array), caught by the core's LVS. The model's circuit fault (the upper comparator on the 7/8 tap) comes with the model.
-     - The faults check of ``signoff/core.toml``. The model fault is not built yet.
+     - The faults checks of ``signoff/core.toml`` and ``signoff/chacyra.toml``.
    * - 16
      - ``powerdown`` read 633 nA at ff_hot against the plan's 300 nA, with the cause not simulated.
      - minor
@@ -132,7 +132,31 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - ``powerdown`` adds the average current that enters the macro at each of VREFP, VCM, VREFN and VIN to the VDDA current and holds the total to the power-down limit. Each pin counts on its own, so current that leaves through another pin never cancels a draw.
      - ``powerdown`` at ff_hot, and the planted fault that leaves the ladder switches on.
-
+   * - 25
+     - The extracted C1 read 1024.1 fF against 1015.8 fF for C2 and C3: in a transfer the bottom plate of the capacitor that holds the residue sits on VO and couples to X and to the transferring top plate. The DAC step came out 0.8 % short, the model's INL stepped by 1.5 LSB at codes 384 and 640, and those codes went missing (INL 2.2 LSB, DNL 1.0 LSB).
+     - serious
+     - The C1 units are trimmed to 10.99 um, which leaves the extracted C1 0.6 fF under C2 and C3.
+     - ``model`` over the 40 mismatch samples at tt (``model_inl``, ``model_dnl``).
+   * - 26
+     - Each top plate's met5 bar crossed the units of the other capacitors and coupled about 1 fF to their bottom plates, which left 4.3 fF between the holding capacitor's bottom plate and X. That charge follows the previous DAC level into the next residue, and the model's INL read 0.88 to 1.13 LSB over the 40 samples.
+     - serious
+     - A grounded met4 shield runs under each bar across the other capacitors' units to the dummy column. The term fell to 2.1 fF.
+     - ``model`` over the 40 mismatch samples at tt.
+   * - 27
+     - The model's threshold run left the stage out, so its ladder and comparators drew other mismatch values than at the top level. The thresholds that the model used were off by about 7 mV rms, and one sample's stage run decided 27.5 mV from its threshold.
+     - minor
+     - The top level places the ladder and comparators ahead of the stage, and the model's decks follow its order.
+     - ``model``, whose stage run checks every decision against the thresholds it measured.
+   * - 28
+     - With the trapezoidal rule a retiming flop of ``phasegen`` flipped in one 0.9 ns step in one mismatch sample of the model's stage run, which held at reltol 1e-4.
+     - minor
+     - The stage run integrates with Gear. The converter benches keep the trapezoidal rule, whose codes held at reltol 1e-4.
+     - ``model`` over the 40 mismatch samples at tt, and the tolerance checks in the design notes.
+   * - 29
+     - The synthesized sequencer inside the converter's power-down transient took 11 to 15 minutes a run.
+     - minor
+     - ``powerdown`` runs the sequencer on kit cells in a deck of its own beside the analog deck.
+     - ``powerdown`` at ff_hot.
 
 Results of the covering runs
 ----------------------------

@@ -12,10 +12,11 @@ PATTERN = [
     [3, 2, 1],
 ]
 CAP_SIDE = 11.03  # cap_mim_m3_1 w = l, 250 fF
-# C1 is trimmed by 2.15 fF a unit. During a transfer the bottom plate of the capacitor that holds
-# the residue sits on VO beside X and the top plate that transfers, which adds about 8 fF to C1
-# and not to C2 or C3 (extracted: C1 1024.2 fF against 1015.8 fF). The DAC step was 0.8 % short.
-C1_SIDE = 10.985
+# C1 is trimmed by 1.9 fF a unit. During a transfer the bottom plate of the capacitor that holds
+# the residue sits on VO beside X and the top plate that transfers, which adds to C1 and not to C2
+# or C3. With the bar shields and 10.985 um units the extracted C1 read 1012.4 fF against 1014.0 fF;
+# 10.99 um leaves C1 about 0.6 fF under C2 and C3, on the side that offsets the bottom-plate memory.
+C1_SIDE = 10.99
 SIDE = {1: C1_SIDE, 2: CAP_SIDE, 3: CAP_SIDE}
 TOP_NET = {1: "X", 2: "T2", 3: "T3"}
 BOTTOM_NET = {1: "B1", 2: "B2", 3: "B3"}
@@ -370,6 +371,7 @@ PITCH_Y = CAP_SIDE + GAP_Y
 LINE_OFFSET = {"B1": 0.8, "B2": 1.5, "B3": 2.2}  # below a row's capm
 BAR_OFFSET = {"T2": 2.0, "X": 5.5, "T3": 9.0}  # above a row's capm
 DUMMY_BAND = (6.4, 8.1)  # between the X and T3 bars
+SHIELD_HALF = 1.2  # met4 shield under a bar that crosses another capacitor's unit
 SPINE_X = {"B1": -4.0, "B2": -3.0, "B3": -2.0}
 TOP_SPINE_GAP = 3.2
 ARRAY_RIGHT = COLUMNS * PITCH_X - GAP_X
@@ -436,6 +438,7 @@ def capacitor_array(cell, pattern):
             line_y = y_row - offset
             rect(cell, "met2", SPINE_X[net] - 0.3, line_y - 0.2, ARRAY_RIGHT - PITCH_X + 0.5, line_y + 0.2)
             cut_array(cell, "via2", SPINE_X[net] - 0.15, line_y - 0.1, SPINE_X[net] + 0.15, line_y + 0.1, 0.2, 0.2)
+        x_dummy = unit_origin(row, COLUMNS - 1)[0]
         for net, offset in BAR_OFFSET.items():
             first = [i for i, capacitor in enumerate(units) if TOP_NET[capacitor] == net]
             if not first:
@@ -444,6 +447,16 @@ def capacitor_array(cell, pattern):
             x_first = x_row + first[0] * PITCH_X + CAP_SIDE / 2
             rect(cell, "met5", x_first - 0.8, bar_y - 0.8, spine_x[net] + 0.8, bar_y + 0.8)
             cut_array(cell, "via4", spine_x[net] - 0.4, bar_y - 0.4, spine_x[net] + 0.4, bar_y + 0.4, 0.8, 0.8)
+            # Under the bar, from its own unit to the dummy, a grounded met4 shield keeps the bar
+            # off the other capacitors' plates.
+            x_own = unit_origin(row, first[0] + 1)[0]
+            rect(cell, "met4", x_own + CAP_SIDE + 0.065, bar_y - SHIELD_HALF, x_dummy + CAP_SIDE - 0.235,
+                 bar_y + SHIELD_HALF)
+        # over the dummy the shields join one grounded met4 plate with its band (a narrow joint
+        # left notches that Magic's wide-metal rule refuses)
+        low = min(BAR_OFFSET.values()) - SHIELD_HALF
+        high = max(BAR_OFFSET.values()) + SHIELD_HALF
+        rect(cell, "met4", x_dummy + 0.235, y_row + low, x_dummy + CAP_SIDE - 0.235, y_row + high)
     return spine_x
 
 

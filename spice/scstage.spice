@@ -37,10 +37,10 @@ xsw_p A off B VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.35 ad={0.29*wp} as={0.29*w
 
 * CAPACITORS
 * Each capacitor is four 250 fF units with the top plate (first pin) on the X side.
-xc1a X B1 sky130_fd_pr__cap_mim_m3_1 w=10.985 l=10.985 $ 247.9 fF: trimmed for the 8 fF that the holding plate on VO adds to C1 in a transfer
-xc1b X B1 sky130_fd_pr__cap_mim_m3_1 w=10.985 l=10.985 $ 247.9 fF: trimmed for the 8 fF that the holding plate on VO adds to C1 in a transfer
-xc1c X B1 sky130_fd_pr__cap_mim_m3_1 w=10.985 l=10.985 $ 247.9 fF: trimmed for the 8 fF that the holding plate on VO adds to C1 in a transfer
-xc1d X B1 sky130_fd_pr__cap_mim_m3_1 w=10.985 l=10.985 $ 247.9 fF: trimmed for the 8 fF that the holding plate on VO adds to C1 in a transfer
+xc1a X B1 sky130_fd_pr__cap_mim_m3_1 w=10.99 l=10.99 $ 248.2 fF: trimmed for the coupling that the holding plate on VO adds to C1 in a transfer
+xc1b X B1 sky130_fd_pr__cap_mim_m3_1 w=10.99 l=10.99 $ 248.2 fF: trimmed for the coupling that the holding plate on VO adds to C1 in a transfer
+xc1c X B1 sky130_fd_pr__cap_mim_m3_1 w=10.99 l=10.99 $ 248.2 fF: trimmed for the coupling that the holding plate on VO adds to C1 in a transfer
+xc1d X B1 sky130_fd_pr__cap_mim_m3_1 w=10.99 l=10.99 $ 248.2 fF: trimmed for the coupling that the holding plate on VO adds to C1 in a transfer
 xc2a T2 B2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF with the 0.15 um edge growth
 xc2b T2 B2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF with the 0.15 um edge growth
 xc2c T2 B2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF with the 0.15 um edge growth
