@@ -21,8 +21,8 @@ Chacyra is a 10-bit single-ended cyclic (algorithmic) ADC hard macro for a SKY13
 | bias | `spice/bias.spice` | beta multiplier on res_high_po, start-up leg, mirror distribution |
 | powerdown | `spice/powerdown.spice` | EN and RSTN gate, bias-line clamps |
 | opamp | `spice/opamp.spice` | two-stage Miller op-amp, degenerated low-Vt NMOS pair, nulling resistor |
-| scstage | `spice/scstage.spice` | C1, C2, C3 of four 250 fF units, one transmission-gate subcircuit with its driver, used sixteen times |
-| core | `spice/core.spice`, `layout/core.py` | op-amp and stage joined, the one drawn cell |
+| scstage | `spice/scstage.spice` | C1, C2, C3 of four units each (C2 and C3 250 fF, C1 trimmed to 248 fF for the couplings of a transfer), one transmission-gate subcircuit with its driver, used sixteen times |
+| core | `spice/core.spice`, `layout/core.py` | op-amp and stage joined, the one drawn cell, with grounded shields under the top-plate bars |
 | ladder | `spice/ladder.spice` | eight res_high_po units, taps at 3/8 and 5/8, power-down switches |
 | comparator | `spice/comparator.spice` | StrongARM latch, SR output latch, decided flag (used twice) |
 | phasegen | `spice/phasegen.spice` | mode retiming flops, phase roles on long-channel delay lines, non-overlapping and bottom-plate phases, strobe, decision-gated DAC select (357 devices) |
@@ -30,6 +30,7 @@ Chacyra is a 10-bit single-ended cyclic (algorithmic) ADC hard macro for a SKY13
 | sequencer | `rtl/sequencer.sv` | release synchroniser, frame counter, signed-digit sum, CODE, DONE, READY |
 | model | `model/chacyra_model.sv` | real-number model of the residue recursion with C1, C2, C3, Cp, A(VO), stage offsets and both thresholds |
 | sequencer flow | `flow/` | the stock OpenROAD flow for sky130hd at the slow and fast corners, `make flow` |
+| sequencer on kit cells | `flow/sequencer_spice.py` | Yosys onto sky130_fd_sc_hd, written as SPICE for the power-down run, `make cells` |
 
 ## Pins
 
