@@ -22,6 +22,7 @@ GAIN_LEVELS = [0.4, 0.65, 0.9, 1.15, 1.4]         # VO of the gain runs, V
 COARSE_STEP = 4e-3                                # threshold search, V
 COARSE_STEPS = 32
 FINE_STEPS = 16
+TOGGLE_BAND = 10e-3                               # widest band of decisions both ways, V
 STROBE_PERIOD = 1.25e-6
 
 RAMP_HITS = 20                                    # conversions per LSB
@@ -349,10 +350,15 @@ def search_thresholds(corner):
             if decisions[0] or not decisions[-1]:
                 brackets.append(None)
                 continue
-            first = decisions.index(True)
-            if not all(decisions[first:]):
-                raise BenchError(f"the {side} comparator switched back during its {stage} search")
-            brackets.append(start + (first - 1) * step)
+            # Near its threshold a comparator may decide both ways over a narrow band. The
+            # switching level is then taken where as many levels lie below it as it decided low,
+            # which is the first switch when the decisions are monotonic.
+            first_high = decisions.index(True)
+            last_low = len(decisions) - 1 - decisions[::-1].index(False)
+            if last_low > first_high and (last_low - first_high + 1) * step > TOGGLE_BAND:
+                raise BenchError(f"the {side} comparator decided both ways over "
+                                 f"{(last_low - first_high + 1) * step * 1e3:.2f} mV in its {stage} search")
+            brackets.append(start + (decisions.count(False) - 1) * step)
         taps = [waveform.value_at(times, values[name], 1e-6) for name in ("tap_hi", "tap_lo")]
         return brackets, taps
 
@@ -364,8 +370,11 @@ def search_thresholds(corner):
         for side, bracket in zip(("hi", "lo"), brackets):
             if bracket is None:
                 raise BenchError(f"the {side} comparator did not switch within {width * 500:.0f} mV of its tap")
+    # The fine search spans one and a half coarse steps either side of the coarse switching level,
+    # since a comparator that decides both ways near it may switch a little above or below.
     step = COARSE_STEP / FINE_STEPS
-    brackets, taps = staircase_run("fine", brackets, step, FINE_STEPS + 1)
+    brackets, taps = staircase_run("fine", [bracket - COARSE_STEP for bracket in brackets], step,
+                                   3 * FINE_STEPS + 1)
     for side, bracket in zip(("hi", "lo"), brackets):
         if bracket is None:
             raise BenchError(f"the {side} comparator did not switch inside its fine search")

@@ -14,8 +14,8 @@ PATTERN = [
 CAP_SIDE = 11.03  # cap_mim_m3_1 w = l, 250 fF
 # C1 is trimmed by 1.9 fF a unit. During a transfer the bottom plate of the capacitor that holds
 # the residue sits on VO beside X and the top plate that transfers, which adds to C1 and not to C2
-# or C3. With the bar shields and 10.985 um units the extracted C1 read 1012.4 fF against 1014.0 fF;
-# 10.99 um leaves C1 about 0.6 fF under C2 and C3, on the side that offsets the bottom-plate memory.
+# or C3. 10.99 um is the grid step that leaves C1 just under C2 and C3, on the side that offsets the
+# bottom-plate memory (figures in the design notes).
 C1_SIDE = 10.99
 SIDE = {1: C1_SIDE, 2: CAP_SIDE, 3: CAP_SIDE}
 TOP_NET = {1: "X", 2: "T2", 3: "T3"}

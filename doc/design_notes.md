@@ -111,9 +111,10 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - The capacitor that samples VO couples 4.3 fF from its bottom plate to X, and that plate holds the previous DAC level. With that term the rms residual of the model against 24 transistor transfers fell from 1.8 to 0.9 mV.
 - An AC measurement of C1 with the op-amp output free picked up the output-to-X coupling times the gain. The output is now tied to VO at its operating point.
 - The model read C1 = 1024.1 fF against C2 = C3 = 1015.8 fF from the extracted core at tt, and the INL stepped by about 1.5 LSB at codes 384 and 641, where codes went missing (INL 2.17 LSB, DNL 1.00 LSB at tt in the bring-up run; first attempt at `model_inl`). A least-squares fit over 24 transistor transfers gave the same ratio (0.9916 against 0.9919). The 14.6 fF from X to the C1 bottom-plate line was first suspected, but that is C1's own fringe and matches the 14.0 fF of C2 and C3. The blocks deck without the extracted coupling capacitors reads C1 = 1000.05 fF and C2 = 999.80 fF. With them, C1 gains 23.6 fF and C2 16.1 fF: during a transfer the bottom plate of the capacitor that holds the residue sits on VO, and it and the VO wiring couple about 8 fF to X and to the top plate that transfers. These couplings come with the topology, so the second attempt trims the four C1 units from 11.03 um to 10.985 um (2.15 fF each, from a run of the kit's model). The extracted C1 then reads 1016.0 fF against 1015.8 fF. The 40 samples at tt (`signoff sim signoff/chacyra.toml model --corner tt`, 2026-12-24 00:12) read INL 0.88 to 1.13 LSB (10 samples above 1 LSB), DNL 0.35 to 0.95 LSB (6 above 0.75 LSB) and SNDR 57.7 to 58.4 dB. The INL still steps by about 0.3 and 0.5 LSB at the first decision's thresholds. In the model of sample 16 (1.125 LSB), setting the 4.3 fF from the holding capacitor's bottom plate to X (`c_bottom`) to zero gives 0.45 LSB, equal capacitors 0.91 LSB, no stage offsets 0.92 LSB and 120 dB of gain 0.99 LSB, so `c_bottom` is most of what is left.
-- Third attempt at `model_inl` and `model_dnl`: the bottom-plate memory. Layout variants extracted outside the signoff run, with the Magic commands that signoff uses, showed that the met5 bar of each top plate, where it crosses a unit of another capacitor, couples about 1 fF to that unit's bottom plate (X to B2 and B3, T2 to B1 and B3, T3 to B1 and B2, 2 fF each pair), and that the gaps between units hardly matter (2 um more moved those terms by under 0.05 fF). A grounded met4 shield now runs under each bar from its own unit to the right-hand dummy, where the shields join one met4 plate with the dummy's band (a narrow joint first left notches that Magic's wide-metal rule refused). The cross terms halved, `c_bottom` fell from 4.3 to 2.1 fF, and X gained 16 fF to ground (Cp 124 to 155 fF). C1 then read 1.6 fF under C2 and C3, and its units went from 10.985 to 10.99 um, the grid step that leaves it 0.6 fF under them, on the side that offsets the memory term. The 40 samples at tt (`signoff sim signoff/chacyra.toml model --corner tt`, 2026-12-24 00:30) then read INL 0.33 to 0.50 LSB, DNL 0.30 to 0.45 LSB and SNDR 59.5 to 59.9 dB.
+- Third attempt at `model_inl` and `model_dnl`: the bottom-plate memory. Layout variants extracted outside the signoff run, with the Magic commands that signoff uses, showed that the met5 bar of each top plate, where it crosses a unit of another capacitor, couples about 1 fF to that unit's bottom plate (X to B2 and B3, T2 to B1 and B3, T3 to B1 and B2, 2 fF each pair), and that the gaps between units hardly matter (2 um more moved those terms by under 0.05 fF). A grounded met4 shield now runs under each bar from its own unit to the right-hand dummy, where the shields join one met4 plate with the dummy's band (a narrow joint first left notches that Magic's wide-metal rule refused). The cross terms halved, `c_bottom` fell from 4.3 to 2.1 fF, and X gained 16 fF to ground (Cp 124 to 155 fF). In mismatch sample 1 at tt C1 then read 1.6 fF under C2 and C3, and its units went from 10.985 to 10.99 um, the grid step that left it 0.7 fF under them there, on the side that offsets the memory term. In the fresh-clone CI run of 2026-12-24 at 01:03 the model read C1 = 1012.8 fF against 1014.2 fF at tt, 1145.9 against 1148.2 fF at ss_cold and 888.6 against 889.1 fF at ff_hot, since the MIM capacitance moves with the corner and the couplings do not. The 40 samples at tt (`signoff sim signoff/chacyra.toml model --corner tt`, 2026-12-24 00:30) then read INL 0.33 to 0.50 LSB, DNL 0.30 to 0.45 LSB and SNDR 59.5 to 59.9 dB.
 - The threshold deck left the stage out to save time, so its ladder and comparators took other mismatch draws than the top level, where the stage came first (ngspice draws for each device in netlist order). The comparator offsets spread by 7 mV rms over the samples, and in one sample the upper comparator of the stage run decided high 27.5 mV below the threshold that the deck had found, which the bench refused. The top level now places the ladder and comparators ahead of the stage, and the threshold and block decks follow its order. In the next 40-sample run no decision disagreed with its threshold by more than the bench's 10 mV margin.
 - In one mismatch sample a retiming flop of the phase generator lost its state in a single 0.9 ns step of the trapezoidal rule, as the DAC drivers switched, and the first transfer became a second sampling phase. The same sample held at reltol 1e-4 and with Gear integration, so the flip came from the integration, not from the circuit. The stage deck now runs with Gear, which costs about half as much time again. The converter benches keep the trapezoidal rule, since `adc_dc` gave the same codes at reltol 1e-4 (see the tolerance checks above).
 - The stage run released RSTN from a dead bias 4.8 us before P4. It now starts from the operating point with the macro enabled and P4 at 2.5 us, which cuts 2.5 us of its 15.6 us. The offsets of sample 1 agree within 0.02 mV with the dead-bias start and with a start 9.8 us before P4. Runs made outside signoff at first disagreed by 1.6 mV, because ngspice did not read signoff's .spiceinit (ngbehavior=hsa); every bring-up run of a signoff deck now uses it.
 - The stage offsets it extracts differ by about 0.7 mV between trtol 1 and a run with a 1 ns step limit, and no reltol check of them has been made yet.
 - The sequencer's power-down current was first brought up by adding the synthesized sequencer on kit cells to a copy of `powerdown`. KLU lost convergence there, and with the default solver each run took 11 to 15 minutes, so it stayed out of CI. The synthesized sequencer now runs in a deck of its own (`bench/sequencer_leakage.sp`), with EN low, the decisions low and the clock running into its clock gate, and `powerdown` became a command bench that runs both decks at each corner, about 50 s each. It read 31.74 nA at ff_hot (24.30 nA with the clock held low) in `signoff sim signoff/chacyra.toml powerdown --corner ff_hot` on 2026-12-24. The bring-up copy had read 47.93 nA; the difference between the two set-ups was not run down.
+- The planted fault that puts the upper comparator on the 7/8 tap was not counted as caught in the fresh-clone CI run of 2026-12-24 at 01:03: in 3 of its 40 samples the model bench stopped in the threshold search, so signoff saw errors instead of a failing row. At the 7/8 tap, about 1.26 V, the comparator decided both ways over a band of about 1 mV (sample 7: 0 0 1 0 1 0 1 1 in steps of 0.25 mV), which the search refused as a switch back, and in samples 27 and 30 the fine search, which began at the coarse bracket, found no switch at all. The search now takes the switching level as the level below which as many steps lie as the comparator decided low (the first switch when the decisions are monotonic), refuses only a band wider than 10 mV, and spans one and a half coarse steps either side of the coarse level. Run outside signoff on the folders of that CI run, with signoff's .spiceinit, the three faulted samples read INL 117 to 135 LSB, and unfaulted sample 33 gave the same figures as in CI (INL 0.5031 LSB).
