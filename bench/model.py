@@ -329,6 +329,25 @@ wrdata model_thresholds.txt v(HI) v(LO) v(VOH) v(VOL) v(VTH_HI) v(VTH_LO)
 """
 
 
+def switching_bracket(decisions, start, step, what):
+    """The highest level below the switch of a staircase, whose level k is start + k * step.
+
+    None when the comparator decides high at the first level or low at the last. Near its
+    threshold a comparator may decide both ways over a narrow band; the switch is then taken
+    where as many levels lie below it as it decided low, which is the first switch when the
+    decisions are monotonic. A band wider than TOGGLE_BAND is refused.
+    """
+    if not decisions or step <= 0:
+        raise BenchError(f"{what} has no decisions or no step")
+    if decisions[0] or not decisions[-1]:
+        return None
+    first_high = decisions.index(True)
+    last_low = len(decisions) - 1 - decisions[::-1].index(False)
+    if last_low > first_high and (last_low - first_high + 1) * step > TOGGLE_BAND:
+        raise BenchError(f"{what} decided both ways over {(last_low - first_high + 1) * step * 1e3:.2f} mV")
+    return start + (decisions.count(False) - 1) * step
+
+
 def search_thresholds(corner):
     """Switching level of each comparator on its own staircase, coarse then fine.
 
@@ -347,18 +366,7 @@ def search_thresholds(corner):
             # Each decision is read 1 us after its strobe, just before the level moves.
             decisions = [waveform.value_at(times, values[side], index * STROBE_PERIOD + 1e-6) > corner.vdd / 2
                          for index in range(count)]
-            if decisions[0] or not decisions[-1]:
-                brackets.append(None)
-                continue
-            # Near its threshold a comparator may decide both ways over a narrow band. The
-            # switching level is then taken where as many levels lie below it as it decided low,
-            # which is the first switch when the decisions are monotonic.
-            first_high = decisions.index(True)
-            last_low = len(decisions) - 1 - decisions[::-1].index(False)
-            if last_low > first_high and (last_low - first_high + 1) * step > TOGGLE_BAND:
-                raise BenchError(f"the {side} comparator decided both ways over "
-                                 f"{(last_low - first_high + 1) * step * 1e3:.2f} mV in its {stage} search")
-            brackets.append(start + (decisions.count(False) - 1) * step)
+            brackets.append(switching_bracket(decisions, start, step, f"the {side} comparator's {stage} search"))
         taps = [waveform.value_at(times, values[name], 1e-6) for name in ("tap_hi", "tap_lo")]
         return brackets, taps
 
