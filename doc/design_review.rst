@@ -161,17 +161,22 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 Results of the covering runs
 ----------------------------
 
-The figures below come from the fresh-clone CI run of 2026-12-23 at 18:40, in which every bench simulated the extracted netlist of the drawn core and the other blocks from their schematics, with junction areas and estimated wire loads. Runs named otherwise are given with the finding.
+The figures below come from the fresh-clone CI run of 2026-12-24 at 02:22, in which every transistor bench simulated the extracted netlist of the drawn core and the other blocks from their schematics, with junction areas and estimated wire loads, and the model took its parameters from block runs of the same corner and sample. Runs named otherwise are given with the finding.
 
-- Finding 1: ``settle`` reads 0.334 LSB at ss_cold on the extracted core (0.232 at tt, 0.110 at ff_hot, 0.192 at ff_hot with a 1.62 V supply), against 0.5 LSB, with both conversions of the direct measurement.
-- Finding 2: ``opamp_ac`` on the extracted core gives 88.0 deg in the reset configuration at ss_cold. The lowest margin of any corner is 68.6 deg, at ff_hot in the same configuration.
+- Finding 1: ``settle`` reads 0.335 LSB at ss_cold on the extracted core (0.230 at tt, 0.110 at ff_hot, 0.205 at ff_hot with a 1.62 V supply), against 0.5 LSB, with both conversions of the direct measurement.
+- Finding 2: ``opamp_ac`` on the extracted core gives 87.7 deg in the reset configuration at ss_cold. The lowest margin of any corner is 68.4 deg, at ff_hot in the same configuration.
 - Finding 3: ``opamp_ac`` on the extracted core gives 74.17 dB at ff_hot, above the 72 dB row and below the plan's 75 dB budget, which the schematic core met (76.3 dB).
-- Finding 4: the supply-ramp start of ``startup`` gives its first code 34.98 us after RSTN rises at every corner, equal to the settled code, and READY stays low through the ramp.
-- Finding 9: ``startup`` gives 34.98 us at every corner, the first code equal to the settled code, and a first held input at most 0.037 LSB from the settled one (ss_cold), read by the post that skips the reset pulse of a release (design notes).
-- Finding 11: ``adc_dc`` at tt gave the same eleven codes at the default reltol and at 1e-4, and ``settle`` moved by 0.001 LSB (design notes, Benches after the first review).
+- Finding 4: the supply-ramp start of ``startup`` gives its first code 34.98 us after RSTN rises at every corner, equal to the settled code, and READY stays low through the ramp. The reset test of ``sequencer_tb`` leaves 0 unknown outputs.
+- Finding 6: ``model_match`` reads a worst difference of 1 LSB between the model's codes and the transistor codes of the 11 DC inputs at tt, ss_cold and ff_hot.
+- Finding 7: the model's gain runs read 76.4 to 77.2 dB at tt between 0.4 and 1.15 V of VO and 70.2 dB at 1.4 V, and 61.2 dB at 1.4 V at ss_cold.
+- Finding 8: ``powerdown`` reads 31.74 nA for the synthesized sequencer at ff_hot with its clock running into the closed clock gate (24.30 nA with the clock held low), beside 45.23 nA of analog current.
+- Finding 9: ``startup`` gives 34.98 us at every corner and the first code equal to the settled code.
+- Finding 11: ``adc_dc`` at tt gave the same eleven codes at the default reltol and at 1e-4, and ``settle`` moved by 0.026 LSB (design notes, Benches after the first review; runs of 2026-12-23).
 - Finding 12: ``settle`` is the direct reading above.
-- Finding 15: the planted layout fault is caught by the core's LVS in the faults check of ``signoff/core.toml``.
-- Finding 16: ``powerdown`` reads 41.7 nA at ff_hot (633 nA before). The block bench ``powerdown_blocks`` put 590 nA of the earlier figure in the switch drivers of ``scstage``.
-- Finding 18: every mismatch sample reads 1.00 LSB. The fine run at that sample showed no step at a decision boundary (design notes).
-- Finding 19: the largest first-sample shift of ``startup`` is 0.037 LSB, at ss_cold.
+- Finding 15: the planted layout fault is caught by the core's LVS in the faults check of ``signoff/core.toml``, and the upper comparator on the 7/8 tap by ``model_inl`` in that of ``signoff/chacyra.toml``.
+- Finding 16: ``powerdown`` reads 45.2 nA at ff_hot (633 nA before). The block bench ``powerdown_blocks`` put 590 nA of the earlier figure in the switch drivers of ``scstage``.
+- Finding 18: every mismatch sample of ``adc_dc`` reads at most 1.00 LSB.
 - Finding 24: with the ladder switches tied on, the planted fault is caught by ``powerdown_current`` at ff_hot in the same run.
+- Findings 25 and 26: ``model`` reads INL 0.33 to 0.50 LSB and DNL 0.30 to 0.45 LSB over the 40 mismatch samples at tt, against 2.2 and 1.0 LSB before the trim and 1.13 and 0.95 LSB before the shields (design notes, Model).
+- Findings 27 and 28: every one of the 40 samples and three corners of ``model`` completed its stage run with each decision within 10 mV of its measured threshold.
+- Finding 29: each ``powerdown`` run took about two minutes with both decks.

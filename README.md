@@ -51,38 +51,38 @@ A conversion is a frame of 16 phases of 1.25 us. The input is sampled on C1 and 
 
 ## Results
 
-The table is the spec/table.md that `signoff run signoff/chacyra.toml` wrote in the fresh-clone CI run of 2026-12-23 at 18:40 (`.ci/run` with an empty HOME on 8 cores, on the commit that brought the hand-written phase generator). The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every bench, so the gain, phase-margin and settling rows are extracted figures. The other blocks (bias, power-down, ladder, comparators, phase generator) stay schematic, with junction areas and estimated wire loads, which is why signoff marks each row "met on the schematic". The last row keeps the crossing of fast devices, 85 C and a 1.62 V supply (`doc/crossings.md`). The rows of the model and the sequencer's bench and flow were not built in that run and stand in `signoff/pending`.
+The table is the spec/table.md that `signoff run signoff/chacyra.toml` wrote in the fresh-clone CI run of 2026-12-24 at 02:22 (`.ci/run` with an empty HOME on 8 cores). The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every transistor bench, so the gain, phase-margin and settling rows are extracted figures. The other blocks (bias, power-down, ladder, comparators, phase generator) stay schematic, with junction areas and estimated wire loads, which is why signoff marks those rows "met on the schematic". The model rows come from the real-number model, whose parameters come from block runs of the same corner and sample in the same run (the INL and DNL rows over 40 mismatch samples at tt), and the sequencer rows from Icarus and the stock OpenROAD flow. The last row keeps the crossing of fast devices, 85 C and a 1.62 V supply (`doc/crossings.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Op-amp DC gain (extracted) | at least 72 | 74.172 | dB | ff_hot | 74.172 | 77.556 | met on the schematic |
-| Loop phase margin while amplifying, with the stage and comparator loads | at least 60 | 68.615 | deg | ff_hot | 68.615 | 87.955 | met on the schematic |
-| Residue error 1.0 us after each phase edge (extracted) | at most 0.5 | 0.3339 | LSB | ss_cold | 0.1099 | 0.3339 | met on the schematic |
-| Endpoint-fit error, 11 DC inputs from 5 to 95 % of range, typical | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Endpoint-fit error, 11 DC inputs from 5 to 95 % of range | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Endpoint-fit error with device mismatch, 5 fixed seeds | at most 2 | 1 | LSB | tt sample 1 | 1 | 1 | met on the schematic |
-| Analog supply current while converting | at most 60 | 32.45 | uA | tt | 32.45 | 32.45 | met on the schematic |
-| Analog supply current in power-down, fast corner at 85 C | at most 1000 | 41.681 | nA | ff_hot | 41.681 | 41.681 | met on the schematic |
-| Sequencer leakage in power-down, reported beside the analog current | no limit |  | nA |  |  |  | not measured (stretch) |
-| Analog supply current in power-down, typical at 85 C | at most 100 | 8.3735 | nA | tt temp=85 | 8.3735 | 8.3735 | met on the schematic (stretch) |
+| Loop phase margin while amplifying, with the stage and comparator loads | at least 60 | 68.356 | deg | ff_hot | 68.356 | 87.695 | met on the schematic |
+| Residue error 1.0 us after each phase edge (extracted) | at most 0.5 | 0.335 | LSB | ss_cold | 0.1104 | 0.335 | met on the schematic |
+| Endpoint-fit error, 11 DC inputs from 5 to 95 % of range, typical | at most 2 | 0.5998 | LSB | tt | 0.5998 | 0.5998 | met on the schematic |
+| Endpoint-fit error, 11 DC inputs from 5 to 95 % of range | at most 2 | 1 | LSB | ff_hot | 0.5998 | 1 | met on the schematic |
+| Endpoint-fit error with device mismatch, 5 fixed seeds | at most 2 | 1 | LSB | tt sample 2 | 0.5998 | 1 | met on the schematic |
+| Analog supply current while converting | at most 60 | 32.512 | uA | tt | 32.512 | 32.512 | met on the schematic |
+| Analog supply current in power-down, fast corner at 85 C | at most 1000 | 45.235 | nA | ff_hot | 45.235 | 45.235 | met on the schematic |
+| Sequencer leakage in power-down, reported beside the analog current | no limit | 31.742 | nA | ff_hot | 31.742 | 31.742 | measured on the schematic (stretch) |
+| Analog supply current in power-down, typical at 85 C | at most 100 | 11.173 | nA | tt temp=85 | 11.173 | 11.173 | met on the schematic (stretch) |
 | Release to the first valid code, from zero bias, worst release phase | at most 40 | 34.981 | us | tt | 34.981 | 34.981 | met on the schematic |
 | First code after release or power-up against the settled code | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Release, or the end of a supply ramp, to every bias branch within 1 % of its settled current | at most 5 | 1.8236 | us | ss_cold | 1.3904 | 1.8236 | met on the schematic |
-| Worst INL over 40 capacitor-mismatch samples (model) | at most 1 |  | LSB |  |  |  | not measured |
-| Worst DNL over 40 capacitor-mismatch samples (model) | at most 0.75 |  | LSB |  |  |  | not measured |
-| SNDR, near-full-scale sine (model) | at least 58 |  | dB |  |  |  | not measured (stretch) |
-| Model codes against transistor codes on the same 11 DC inputs | at most 1 |  | LSB |  |  |  | not measured |
-| Self-checking RTL bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Self-checking RTL bench around the model: checks made | at least 1000 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Residue error 1.0 us after each phase edge at the fast corner with a 1.62 V supply | at most 0.5 | 0.1916 | LSB | ff_hot vdd=1.62 | 0.1916 | 0.1916 | met on the schematic |
+| Worst INL over 40 capacitor-mismatch samples (model) | at most 1 | 0.5031 | LSB | tt sample 33 | 0.3283 | 0.5031 | met on the schematic |
+| Worst DNL over 40 capacitor-mismatch samples (model) | at most 0.75 | 0.4515 | LSB | tt sample 11 | 0.3018 | 0.4515 | met on the schematic |
+| SNDR, near-full-scale sine (model) | at least 58 | 58.802 | dB | ff_hot | 58.802 | 60.771 | met on the schematic (stretch) |
+| Model codes against transistor codes on the same 11 DC inputs | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Self-checking RTL bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Self-checking RTL bench around the model: checks made | at least 1000 | 74178 |  | tt | 74178 | 74178 | met |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack over the slow and fast corners, 5 % derate | at least 0 | 17.975 | ns | tt | 17.975 | 17.975 | met |
+| Worst hold slack over the slow and fast corners, 5 % derate | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met |
+| Routing, DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Residue error 1.0 us after each phase edge at the fast corner with a 1.62 V supply | at most 0.5 | 0.2053 | LSB | ff_hot vdd=1.62 | 0.2053 | 0.2053 | met on the schematic |
 
-The same run's `signoff run signoff/core.toml` found the drawn core clean in KLayout's and Magic's DRC, matched in netgen's LVS (14751 um2), and gave a DC gain of 77.19 dB at tt, 77.56 dB at ss_cold and 74.17 dB at ff_hot on the extracted core. signoff holds that row open because the gain bench takes its bias from the schematic bias block (see `signoff/pending`). The planted layout fault (a C2 unit drawn into C3) was caught by LVS, and the planted ladder fault by the power-down row.
+The same run's `signoff run signoff/core.toml` found the drawn core clean in KLayout's and Magic's DRC, matched in netgen's LVS (14751 um2), and gave a DC gain of 77.19 dB at tt, 77.56 dB at ss_cold and 74.17 dB at ff_hot on the extracted core. signoff holds that row open because the gain bench takes its bias from the schematic bias block (see `signoff/pending`). The four planted faults were caught: the C2 unit drawn into C3 by the core's LVS, the ladder switches left on by the power-down row, the signed-digit weight one place off by the sequencer bench, and the upper comparator on the 7/8 tap by the model's INL row.
 
-The whole CI run took 25.8 minutes, while three lower-priority jobs shared the machine. The longest single runs are `adc_dc` (about 10 minutes a corner or sample without device bypass) and `startup` (about 7).
+`signoff run signoff/chacyra.toml` ended SIGNOFF PASS and `signoff run signoff/core.toml` SIGNOFF OPEN, on the gain row above. The whole CI run took 66 minutes: about 2 for the build, the flow and the core, 32 for the converter's benches and 32 for its planted faults. signoff split the cores among the three planted faults of the converter, so the 40 faulted model samples ran two at a time. The 30-minute aim is not met (`ci_time` in `signoff/pending`).
 
 The datasheet is `doc/datasheet.md`.
 

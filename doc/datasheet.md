@@ -1,8 +1,8 @@
 # Chacyra datasheet
 
-Chacyra is a 10-bit single-ended cyclic ADC hard macro for SKY130 microcontrollers. It converts at 50 kS/s from a 400 kHz clock, eight clocks per code, and draws about 32 uA from its 1.8 V analog supply while converting. EN or RSTN low powers it down to leakage. After a release it restarts from a dead bias and raises READY with its first valid code, at most 14 clocks (35 us) later. There is no trim, so every error below is untrimmed.
+Chacyra is a 10-bit single-ended cyclic ADC hard macro for SKY130 microcontrollers. It converts at 50 kS/s from a 400 kHz clock, eight clocks per code, and draws about 32 uA from its 1.8 V analog supply while converting. EN or RSTN low powers it down to leakage. After a release it restarts from a dead bias and raises READY with its first valid code, at most 14 clocks (35 us) later. There is no calibration or fuse trim, so every error below is untrimmed.
 
-One two-stage Miller op-amp and three equal 1 pF MIM capacitors resolve 1.5 bits in every half clock. C2 and C3 trade places as sampling and transferring capacitors while C1 holds the residue, and two StrongARM comparators at VCM plus and minus VREF/4 choose the DAC level of each phase. A synthesisable SystemVerilog sequencer assembles the ten redundant signed digits into the code.
+One two-stage Miller op-amp and three 1 pF MIM capacitors of four units each resolve 1.5 bits in every half clock. The C1 units are drawn with 0.8 % less capacitance than the C2 and C3 units, for the couplings that a transfer adds to C1. C2 and C3 trade places as sampling and transferring capacitors while C1 holds the residue, and two StrongARM comparators at VCM plus and minus VREF/4 choose the DAC level of each phase. A synthesisable SystemVerilog sequencer assembles the ten redundant signed digits into the code.
 
 ## Pins
 
@@ -65,43 +65,47 @@ READY    ____________________________________________________________|~~~~~~~~~~
 
 ## Electrical characteristics
 
-The transistor figures come from the fresh-clone CI run of 2026-12-23 at 18:40 (`signoff run signoff/chacyra.toml`, spec/values.csv). The tt column is the typical value and the ss_cold and ff_hot columns are the extremes of process, supply and temperature: ss at 1.62 V and -40 C with high R and C, ff at 1.98 V and 85 C with low R and C. The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every bench, and the bias, power-down, ladder, comparator and phase-generator blocks are schematics with junction areas and estimated wire loads.
+Every figure below comes from the fresh-clone CI run of 2026-12-24 at 02:22 (`.ci/run`, which ends in `signoff run signoff/chacyra.toml`; spec/values.csv and the run logs of each bench). The tt column is the typical value and the ss_cold and ff_hot columns are the extremes of process, supply and temperature: ss at 1.62 V and -40 C with high R and C, ff at 1.98 V and 85 C with low R and C. The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every transistor bench, and the bias, power-down, ladder, comparator and phase-generator blocks are schematics with junction areas and estimated wire loads. A figure without a limit was printed by the bench and is not judged.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|
 | Op-amp DC gain |  | 77.19 | 77.56 | 74.17 | at least 72 | dB | extracted core |
-| Loop phase margin, lower of reset and amplifying |  | 76.55 | 87.96 | 68.61 | at least 60 | deg | extracted core |
-| Residue error 1.0 us after each phase edge |  | 0.2315 | 0.3339 | 0.1099 | at most 0.5 | LSB | extracted core |
-| Residue error at ff_hot, 1.62 V | VDDA 1.62 V | | | 0.1916 | at most 0.5 | LSB | extracted core |
-| Endpoint-fit error, 11 DC inputs |  | 1 | 1 | 1 | at most 2 | LSB | extracted core, schematic blocks |
-| Endpoint-fit error with mismatch, 5 samples at tt | worst of 5 seeds | 1 | | | at most 2 | LSB | extracted core, schematic blocks |
-| Analog supply current while converting |  | 32.45 |  |  | at most 60 | uA | extracted core, schematic blocks |
-| Analog power-down current |  |  |  | 41.68 | at most 1000 | nA | schematic blocks, extracted core |
-| Analog power-down current, tt at 85 C | 85 C | 8.373 | | | at most 100 (stretch) | nA | schematic blocks, extracted core |
+| Loop phase margin, lower of reset and amplifying |  | 76.30 | 87.70 | 68.36 | at least 60 | deg | extracted core |
+| Residue error 1.0 us after each phase edge |  | 0.2303 | 0.335 | 0.1104 | at most 0.5 | LSB | extracted core |
+| Residue error at ff_hot, 1.62 V | VDDA 1.62 V | | | 0.2053 | at most 0.5 | LSB | extracted core |
+| Endpoint-fit error, 11 DC inputs |  | 0.60 | 0.60 | 1.00 | at most 2 | LSB | extracted core, schematic blocks |
+| Endpoint-fit error with mismatch | worst of 5 seeds at tt | 1.00 | | | at most 2 | LSB | extracted core, schematic blocks |
+| Analog supply current while converting |  | 32.51 | 23.13 | 44.70 | at most 60 at tt | uA | extracted core, schematic blocks |
+| Analog power-down current |  | | | 45.23 | at most 1000 | nA | extracted core, schematic blocks |
+| Analog power-down current, tt at 85 C | 85 C | 11.17 | | | at most 100 (stretch) | nA | extracted core, schematic blocks |
+| Sequencer power-down current, clock running into the closed clock gate | tt at 85 C in the tt column | 6.76 | | 31.74 | reported | nA | synthesized sequencer on kit cells |
+| Sequencer leakage with the clock held low | same | 3.66 | | 24.30 | | nA | same |
 | Release to first valid code |  | 34.98 | 34.98 | 34.98 | at most 40 | us | extracted core, schematic blocks |
 | First code against the settled code |  | 0 | 0 | 0 | at most 1 | LSB | extracted core, schematic blocks |
-| Bias settling after release or supply ramp |  | 1.511 | 1.824 | 1.39 | at most 5 | us | schematic |
+| Bias settling after release or supply ramp |  | 1.511 | 1.824 | 1.390 | at most 5 | us | schematic |
 
-The model, sequencer and flow figures below come from their bring-up runs of 2026-12-23, before any CI run held them (runs named in each row). The model's linearity rows are not met yet (see the pending list of the repository).
+The model takes its parameters at each corner and sample from block runs of the same CI run (capacitors from the extracted core, the op-amp's gain at five output levels, the summing-node capacitance, the stage offsets from a transistor conversion, and both thresholds from the ladder and comparators), and runs the real sequencer RTL in Icarus. The INL and DNL come from a code-density ramp of 20 conversions a code.
 
-| Parameter | Figure | Limit | Unit | From | Run |
-|---|---|---|---|---|---|
-| INL, model, tt nominal and mismatch samples 1 and 2 | 2.17 to 2.26 | at most 1 (40 samples) | LSB | model | `signoff sim` of the `model` bench at tt, samples 0 to 2 |
-| DNL, model, same runs | 0.95 to 1.00 | at most 0.75 (40 samples) | LSB | model | same runs |
-| SNDR, model, near-full-scale sine, noise estimated from .noise | 53.2 to 53.6 | at least 58 (stretch) | dB | model | same runs |
-| Sequencer bench failures, checks, unknown outputs after reset | 0, 74178, 0 | 0, at least 1000, 0 | | RTL in Icarus | `signoff sim` of `sequencer_tb` |
-| Worst setup slack, slow and fast corners, 5 % derate | 17.98 | at least 0 | ns | stock OpenROAD flow, sky130hd | `sequencer_flow` after `make flow` |
-| Worst hold slack, same | 0.169 | at least 0 | ns | same | same |
-| Routing, DRC and antenna violations | 0 | 0 | | same | same |
-| Sequencer leakage in power-down | not measured | reported | nA | | |
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | From |
+|---|---|---|---|---|---|---|---|
+| INL, worst over 40 mismatch samples | tt | 0.503 | | | at most 1 | LSB | model |
+| INL, nominal |  | 0.372 | 0.286 | 0.546 | | LSB | model |
+| DNL, worst over 40 mismatch samples | tt | 0.452 | | | at most 0.75 | LSB | model |
+| DNL, nominal |  | 0.402 | 0.297 | 0.396 | | LSB | model |
+| SNDR, near-full-scale sine, noise estimated from .noise |  | 59.77 | 60.77 | 58.80 | at least 58 (stretch) | dB | model |
+| Model codes against transistor codes, 11 DC inputs | worst difference | 1 | 1 | 1 | at most 1 | LSB | model and extracted core |
+| Sequencer bench: failed checks, checks, unknown outputs after reset | | 0, 74178, 0 | | | 0, at least 1000, 0 | | RTL in Icarus |
+| Worst setup slack, slow and fast corners, 5 % derate | | 17.98 | | | at least 0 | ns | stock OpenROAD flow, sky130hd |
+| Worst hold slack, same | | 0.169 | | | at least 0 | ns | same |
+| Routing, DRC and antenna violations | | 0 | | | 0 | | same |
 
-ngspice has no periodic noise analysis, so the model's noise is an estimate from a `.noise` run of the stage.
+ngspice has no periodic noise analysis, so the model's noise is an estimate from a `.noise` run of the stage (166 uV rms on the sampling capacitor at tt).
 
 ## Curves
 
-The curves are drawn by `scripts/datasheet_plots.py` from the run folders of the CI run of 2026-12-23 at 18:40, except the model curve, which comes from the bring-up run of the `model` bench at tt, and the loop gain, from a run of `opamp_ac` at tt on the same commit with the loop written out.
+The curves are drawn by `scripts/datasheet_plots.py` from the run folders of the same CI run.
 
-INL and DNL against code from the model at tt, from a code-density ramp through the real sequencer RTL (the model bench at tt, nominal sample). The steps near codes 384 and 640 lie at the first decision's thresholds.
+INL and DNL against code from the model at tt (nominal), from a code-density ramp through the real sequencer RTL. What is left of the steps near codes 384 and 640, at the first decision's thresholds, comes mostly from the 2.1 fF between the holding capacitor's bottom plate and X.
 
 ![INL and DNL of the model](datasheet_linearity.png)
 
@@ -123,6 +127,6 @@ Loop gain of the op-amp in the amplifying configuration at tt, with the stage an
 
 ## Layout
 
-The op-amp and the switched-capacitor stage are drawn as one cell (`layout/core.py`), 14751 um2, with the twelve capacitor units in a common-centroid array ringed by dummies. KLayout's and Magic's DRC are clean and netgen's LVS matches. The other blocks are schematic.
+The op-amp and the switched-capacitor stage are drawn as one cell (`layout/core.py`), 14751 um2, with the twelve capacitor units in a common-centroid array ringed by dummies, and a grounded met4 shield under each top-plate bar where it crosses the other capacitors' units. KLayout's and Magic's DRC are clean and netgen's LVS matches. The other blocks are schematic.
 
 ![Drawn core](core_layout.png)
