@@ -36,7 +36,8 @@ xsw_p A off B VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.35 ad={0.29*wp} as={0.29*w
 .subckt scstage VIN VREFP VCM VREFN X VO RST B1IN B1VO T2X T2CM B2IN B2VO B2P B2M B2N T3X T3CM B3VO B3P B3M B3N VDDA VSSA
 
 * CAPACITORS
-* Each capacitor is four 250 fF units with the top plate (first pin) on the X side.
+* Each capacitor is four units with the top plate (first pin) on the X side: 250 fF for C2 and C3,
+* and 248.2 fF for C1, whose extracted value also takes the couplings of a transfer.
 xc1a X B1 sky130_fd_pr__cap_mim_m3_1 w=10.99 l=10.99 $ 248.2 fF: trimmed for the coupling that the holding plate on VO adds to C1 in a transfer
 xc1b X B1 sky130_fd_pr__cap_mim_m3_1 w=10.99 l=10.99 $ 248.2 fF: trimmed for the coupling that the holding plate on VO adds to C1 in a transfer
 xc1c X B1 sky130_fd_pr__cap_mim_m3_1 w=10.99 l=10.99 $ 248.2 fF: trimmed for the coupling that the holding plate on VO adds to C1 in a transfer

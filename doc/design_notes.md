@@ -119,3 +119,4 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - The sequencer's power-down current was first brought up by adding the synthesized sequencer on kit cells to a copy of `powerdown`. KLU lost convergence there, and with the default solver each run took 11 to 15 minutes, so it stayed out of CI. The synthesized sequencer now runs in a deck of its own (`bench/sequencer_leakage.sp`), with EN low, the decisions low and the clock running into its clock gate, and `powerdown` became a command bench that runs both decks at each corner, about two minutes a run in the fresh-clone CI run of 2026-12-24 at 02:22. It read 31.74 nA at ff_hot (24.30 nA with the clock held low) in `signoff sim signoff/chacyra.toml powerdown --corner ff_hot` on 2026-12-24. The bring-up copy had read 47.93 nA; the difference between the two set-ups was not run down.
 - The planted fault that puts the upper comparator on the 7/8 tap was not counted as caught in the fresh-clone CI run of 2026-12-24 at 01:03: in 3 of its 40 samples the model bench stopped in the threshold search, so signoff saw errors instead of a failing row. At the 7/8 tap, about 1.26 V, the comparator decided both ways over a band of about 1 mV (sample 7: 0 0 1 0 1 0 1 1 in steps of 0.25 mV), which the search refused as a switch back, and in samples 27 and 30 the fine search, which began at the coarse bracket, found no switch at all. The search now takes the switching level as the level below which as many steps lie as the comparator decided low (the first switch when the decisions are monotonic), refuses only a band wider than 10 mV, and spans one and a half coarse steps either side of the coarse level. Run outside signoff on the folders of that CI run, with signoff's .spiceinit, the three faulted samples read INL 117 to 135 LSB, and unfaulted sample 33 gave the same figures as in CI (INL 0.5031 LSB).
 - The fresh-clone CI run of 2026-12-24 at 02:22 took 66 minutes (32 for the converter's benches, 32 for its planted faults). The stage run of the model bench now starts from the operating point, 2.5 us shorter, but Gear took that back. The 40 samples of the 7/8-tap fault ran two at a time, since signoff split the cores among the three planted faults of the converter, and `model_match` ran last on three cores for about 12 minutes.
+- The first run of the new `powerdown` command bench stopped at once: its check that every `$` path in `bench/sequencer_leakage.sp` had been written out also read the deck's comment lines, which name $ROOT and $PDK_ROOT. The check now skips comment lines.
