@@ -1,4 +1,4 @@
-"""Worst slack and routing violations of the sequencer after the stock flow (make flow)."""
+"""Slack at each corner, worst slack and routing violations of the sequencer after the stock flow (make flow)."""
 
 import os
 import sys
@@ -8,7 +8,7 @@ sys.path.insert(0, ROOT)
 
 from meas import flow_reports  # noqa: E402
 
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "fast_cold", "fast_hot")
 DERATES = (0.95, 1.05)
 STAGE = "sky130hd/sequencer/base"
 SOURCES = ["rtl/sequencer.sv", "flow/run.sh", "flow/config.mk", "flow/constraint.sdc",
@@ -36,8 +36,9 @@ def main(work):
     try:
         early, late = flow_reports.derates(read(final_sdc))
         slacks = flow_reports.corner_slacks(read(slack_report), CORNERS)
-        setup, setup_corner = flow_reports.worst_slack(slacks, "setup")
-        hold, hold_corner = flow_reports.worst_slack(slacks, "hold")
+        setup_corner = flow_reports.worst_slack(slacks, "setup")[1]
+        hold_corner = flow_reports.worst_slack(slacks, "hold")[1]
+        figures = flow_reports.slack_figures(slacks, CORNERS)
         violations = flow_reports.route_violations(read(route_metrics))
     except flow_reports.FlowReportError as error:
         raise SystemExit(f"sequencer_flow: {error}")
@@ -45,8 +46,8 @@ def main(work):
         raise SystemExit(f"the final SDC derates by {early} and {late}, not by {DERATES[0]} and {DERATES[1]}")
 
     print(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
     print(f"route_violations = {violations}")
 
 

@@ -13,11 +13,13 @@ export SYNTH_HDL_FRONTEND = slang
 export SYNTH_CANONICALIZE_TCL = $(FLOW_DIR)/clock_gate.tcl
 
 # TIMING CORNERS
-# The kit's slowest and fastest libraries over -40 to 85 C and 1.62 to 1.98 V,
-# because these cells are slower cold at the low supply and faster hot at the high one.
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+# The kit's slowest library over -40 to 85 C and 1.62 to 1.98 V, and both fast ones at 1.95 V.
+# Flops and clock buffers are about 5 % faster at -40 C than at 100 C, so ff_n40C_1v95 is
+# the fastest library for hold, and ff_100C_1v95 is kept beside it.
+export CORNERS = slow fast_cold fast_hot
+export SLOW_LIB_FILES      = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_COLD_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FAST_HOT_LIB_FILES  = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT

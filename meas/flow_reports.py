@@ -53,6 +53,22 @@ def worst_slack(slacks, check):
     return value, corner
 
 
+def slack_figures(slacks, corners):
+    """Figures of the slack table: each check at each corner, then the worst of each check.
+
+    Returns [(name, value in ns)] with names such as hold_slack_fast_cold_ns and hold_slack_ns.
+    """
+    figures = []
+    for check in CHECKS:
+        for corner in corners:
+            if (corner, check) not in slacks:
+                raise FlowReportError(f"no {check} slack at {corner}")
+            figures.append((f"{check}_slack_{corner}_ns", slacks[(corner, check)]))
+    for check in CHECKS:
+        figures.append((f"{check}_slack_ns", worst_slack(slacks, check)[0]))
+    return figures
+
+
 def route_violations(text):
     """Routing DRC errors plus nets that break the antenna rule, from the route stage's metrics."""
     try:

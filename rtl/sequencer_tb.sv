@@ -7,9 +7,20 @@ module sequencer_tb;
   localparam real HALF_PERIOD   = 1250.0;  // ns, 400 kHz
   localparam int  MAX_ENTRIES   = 8192;
   localparam int  FRAME_CLOCKS  = 8;
-  localparam int  READY_CLOCKS  = 15;      // release to the first code, at most
   localparam int  WAIT_CLOCKS   = 40;      // watchdog for any awaited event
   localparam int  REPORT_LIMIT  = 40;      // failures printed in full
+
+  // RELEASE TIMING
+  // These counts follow from the RTL and must not be copied from a run. The first rising
+  // edge after a release sets the first synchroniser flop and the second makes the release
+  // visible. Four wait clocks follow, so edge 6 starts frame clock 0 and edge 14 ends clock 7
+  // and registers the first code. SAMPLE covers the clocks begun by edges 1 to 7 (second
+  // flop, wait, frame clocks 0 and 1) and two clocks in every later frame. A release in the
+  // high half of CLK also sees the falling edge ahead of edge 1, so it counts 28 edges of
+  // either sense to the first code where a release in the low half counts 27.
+  localparam int  CODE_RISES            = 14;
+  localparam int  RELEASE_SAMPLE_CLOCKS = 7;
+  localparam int  FRAME_SAMPLE_CLOCKS   = 2;
 
   localparam logic [2:0] MODE_SAMPLE = 3'b100;
   localparam logic [2:0] MODE_FIRST  = 3'b010;
@@ -123,11 +134,14 @@ module sequencer_tb;
   logic [2:0] mode;
   logic [2:0] previous_mode;
   int  sample_clocks;
+  int  sample_length;      // SAMPLE clocks expected in this frame
   int  conv_clocks;
-  bit  between_frames;
   bit  code_clock;
   bit  ready_expected;
-  int  edges_since_release;
+  bit  released_high;      // CLK level at the last release
+  int  rises_since_release;
+  int  falls_since_release;
+  int  releases_timed [2]; // first codes timed, by CLK level at release
   int  current;            // entry on VIN
   int  pending;            // entry sampled and not yet coded
   int  codes_checked;
@@ -157,10 +171,12 @@ module sequencer_tb;
   always @(posedge powered) begin
     previous_mode       = MODE_SAMPLE;
     sample_clocks       = 0;
+    sample_length       = RELEASE_SAMPLE_CLOCKS;
     conv_clocks         = 0;
-    between_frames      = 0;
     code_clock          = 0;
-    edges_since_release = 0;
+    released_high       = clk;
+    rises_since_release = 0;
+    falls_since_release = 0;
   end
 
   always @(negedge powered) begin
@@ -182,23 +198,24 @@ module sequencer_tb;
     if (!powered)
       check(mode === MODE_SAMPLE, $sformatf("mode %b in power-down", mode));
     else begin
-      edges_since_release++;
+      rises_since_release++;
       case (mode)
         MODE_SAMPLE: begin
           if (previous_mode === MODE_IDLE) begin
-            code_clock     = 1;
-            between_frames = 1;
-            sample_clocks  = 0;
+            code_clock    = 1;
+            sample_clocks = 0;
+            sample_length = FRAME_SAMPLE_CLOCKS;
           end
           sample_clocks++;
           check((previous_mode === MODE_SAMPLE || previous_mode === MODE_IDLE)
-                && (!between_frames || sample_clocks <= 2),
-                $sformatf("SAMPLE after mode %b, sampling clock %0d", previous_mode, sample_clocks));
+                && sample_clocks <= sample_length,
+                $sformatf("SAMPLE after mode %b, sampling clock %0d of %0d",
+                          previous_mode, sample_clocks, sample_length));
         end
         MODE_FIRST: begin
-          check(previous_mode === MODE_SAMPLE
-                && (between_frames ? sample_clocks == 2 : sample_clocks >= 2),
-                $sformatf("FIRST after mode %b and %0d sampling clocks", previous_mode, sample_clocks));
+          check(previous_mode === MODE_SAMPLE && sample_clocks == sample_length,
+                $sformatf("FIRST after mode %b and %0d sampling clocks, expected %0d",
+                          previous_mode, sample_clocks, sample_length));
           if (pending >= 0)
             check(0, "a new sample before the previous code");
           pending     = current;
@@ -230,10 +247,7 @@ module sequencer_tb;
       if (code_clock) begin
         if (!ready_expected) begin
           ready_expected = 1;
-          latency_least    = edges_since_release < latency_least ? edges_since_release : latency_least;
-          latency_greatest = edges_since_release > latency_greatest ? edges_since_release : latency_greatest;
-          check(edges_since_release <= READY_CLOCKS,
-                $sformatf("first code %0d clocks after the release", edges_since_release));
+          first_code_timing();
         end
         if (pending < 0)
           check(0, "a code without a sample");
@@ -249,8 +263,34 @@ module sequencer_tb;
         check(code === held_code && !$isunknown(code),
               $sformatf("CODE moved to %0d without DONE", code));
       check(ready === ready_expected, $sformatf("READY is %b, expected %b", ready, ready_expected));
+      falls_since_release++;
     end
   end
+
+  // Called at the falling edge after the code's rising edge, before that falling edge is counted.
+  task automatic first_code_timing();
+    int    edges;
+    int    expected;
+    string level;
+
+    edges = rises_since_release + falls_since_release;
+    if (released_high) begin
+      expected = 2 * CODE_RISES;
+      level    = "high";
+    end else begin
+      expected = 2 * CODE_RISES - 1;
+      level    = "low";
+    end
+    latency_least    = rises_since_release < latency_least ? rises_since_release : latency_least;
+    latency_greatest = rises_since_release > latency_greatest ? rises_since_release : latency_greatest;
+    releases_timed[released_high]++;
+    check(rises_since_release == CODE_RISES,
+          $sformatf("first code on rising edge %0d after the release, expected %0d",
+                    rises_since_release, CODE_RISES));
+    check(edges == expected,
+          $sformatf("first code %0d CLK edges after a release with CLK %s, expected %0d",
+                    edges, level, expected));
+  endtask
 
   // SCENARIO STEPS
   task automatic stop_clock_in_phase(input int phase);
@@ -343,6 +383,7 @@ module sequencer_tb;
     abandoned      = 0;
     latency_least    = 1 << 30;
     latency_greatest = 0;
+    releases_timed   = '{0, 0};
     ready_expected = 0;
     total_clocks   = 0;
     apply(0);
@@ -436,7 +477,9 @@ module sequencer_tb;
 
     $display("%0d codes checked over %0d entries, %0d conversions abandoned by EN or RSTN, %0d clocks",
              codes_checked, entries, abandoned, total_clocks);
-    $display("first codes %0d to %0d clocks after a release", latency_least, latency_greatest);
+    $display("first codes %0d to %0d rising edges after %0d releases with CLK high and %0d with CLK low",
+             latency_least, latency_greatest, releases_timed[1], releases_timed[0]);
+    check(releases_timed[1] > 0 && releases_timed[0] > 0, "first codes not timed from both CLK levels");
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $finish;

@@ -1,5 +1,8 @@
 import importlib.util
 import os
+import shutil
+import subprocess
+import sys
 from fractions import Fraction
 
 import pytest
@@ -147,3 +150,47 @@ def test_garbled_figure_fails():
 def test_repeated_figure_fails():
     with pytest.raises(sequencer_tb.BenchError, match="twice"):
         sequencer_tb.parse_figures(GOOD_OUTPUT + "failures = 0\n")
+
+
+# PLANTED FAULTS
+# Each run simulates a copy of the project, so a patch never touches the working tree.
+
+SEQUENCER_FAULTS = ["sequencer_one_flop_sync.patch", "sequencer_weight_off.patch"]
+
+
+def run_copy(tmp_path, patch=None):
+    copy = tmp_path / "project"
+    for folder in ("rtl", "model", "bench"):
+        shutil.copytree(os.path.join(ROOT, folder), copy / folder)
+    if patch is not None:
+        applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", os.path.join(ROOT, "tests", "faults", patch)],
+                                 capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+    simulated = subprocess.run([sys.executable, str(copy / "bench" / "sequencer_tb.py")],
+                               capture_output=True, text=True,
+                               env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run")))
+    assert simulated.returncode == 0, simulated.stderr
+    return sequencer_tb.parse_figures(simulated.stdout), simulated.stdout
+
+
+def test_clean_sequencer_passes(tmp_path):
+    figures, output = run_copy(tmp_path)
+    assert figures["failures"] == 0
+    assert figures["unknown_outputs"] == 0
+    assert "first codes 14 to 14 rising edges" in output
+
+
+@pytest.mark.parametrize("patch", SEQUENCER_FAULTS)
+def test_planted_fault_is_caught(tmp_path, patch):
+    with open(os.path.join(ROOT, "tests", "faults", patch)) as handle:
+        assert handle.readline().startswith("Deliberate test bug")
+    figures, _ = run_copy(tmp_path, patch)
+    assert figures["failures"] > 0
+
+
+def test_one_flop_synchroniser_fails_on_release_timing(tmp_path):
+    _, output = run_copy(tmp_path, "sequencer_one_flop_sync.patch")
+    assert "first code on rising edge 13 after the release, expected 14" in output
+    assert "first code 26 CLK edges after a release with CLK high, expected 28" in output
+    assert "first code 25 CLK edges after a release with CLK low, expected 27" in output
+    assert "FIRST after mode 100 and 6 sampling clocks, expected 7" in output
