@@ -59,10 +59,12 @@ OPAMP = {
     "XM3": ("plvt", 6.75, 3, 2),
     "XM4": ("plvt", 6.75, 3, 2),
     "XM5": ("n", 12, 2, 6),
-    "XM6": ("plvt", 30, 2, 5),
-    "XM7A": ("n", 142, 2, 71),
-    "XM7B": ("n", 142, 2, 71),
-    "XM7C": ("n", 142, 2, 71),
+    "XM6": ("plvt", 30, 2, 3),
+    # The sink's finger width also sets the met1 gap from the last source contact up to the VBN
+    # via pad. 29.85 um leaves 0.135 um there and fails met1.2, and 29.88 um leaves 0.15 um.
+    "XM7A": ("n", 119.52, 2, 4),  # 29.88 um fingers, trimmed for the tt sink current
+    "XM7B": ("n", 119.52, 2, 4),
+    "XM7C": ("n", 119.52, 2, 4),
 }
 RS_LENGTH = 26  # XRS1, XRS2
 RZ_LENGTH = 55  # XRZ
@@ -155,10 +157,6 @@ def bus(cell, stripes, y, reach=None):
     if reach is not None:
         x1, x2 = min(x1, reach), max(x2, reach)
     return rect(cell, "met1", x1, y - 0.25, x2, y + 0.25)
-
-
-def split(total, parts):
-    return [total // parts + (1 if i < total % parts else 0) for i in range(parts)]
 
 
 # DEVICES
@@ -531,51 +529,49 @@ def stage(cell, pattern, reach):
 
 
 # OP-AMP
-# The sink (XM7C, XM7B, XM7A) fills the bottom in rows that share their buses. The input row
-# holds the tail and the pair, the degeneration and nulling resistors stand beside the sink, the
-# load row sits in one well under the VDDA rail, and the Miller capacitor is above it.
-SINK_ROWS = 5  # rows for each stacked device
-ROW_PITCH = 3.6
+# The sink devices (XM7C, XM7B, XM7A) stand side by side along the bottom, each between a bus
+# below and a bus above. The input row holds the tail and the pair, the degeneration and nulling
+# resistors stand beside the sink, the load row sits in one well under the VDDA rail, and the
+# Miller capacitor is above it.
+SINK = [("XM7C", "VSSA", "M7B"), ("XM7B", "M7B", "M7A"), ("XM7A", "M7A", "OUT")]  # device, source, drain
 
 
 def opamp(cell):
     # Returns the pin points: INN on met4, INP, VBN and OUT on met2, VDDA on met1.
     pins = {}
+    x_s = 1.6
+    x_m1 = x_s + length(OPAMP["XM5"][3], OPAMP["XM5"][2]) + 1.0
+    x_m2 = x_m1 + length(OPAMP["XM1"][3], OPAMP["XM1"][2]) + 3.3
 
     # SINK
-    # Magic wants every n diffusion within 15 um of a substrate tie, so each row is split in two
-    # halves around a tie strip on li, under the met1 buses.
-    kind, w, l, nf = OPAMP["XM7A"]
-    rows = split(nf, SINK_ROWS)
-    halves = [split(n, 2) for n in rows]
-    x_s = 1.6
-    right_x = x_s + length(halves[0][0], l) + 1.4
-    sink_right = right_x + length(halves[0][1], l)
-    vertical = {net: sink_right + 1.6 + i for i, net in enumerate(["VSSA", "M7B", "M7A", "OUT"])}
-    bus_nets = (["VSSA", "M7B"] * 3)[:SINK_ROWS + 1] + (["M7A", "M7B"] * 3)[:SINK_ROWS - 1]
-    bus_nets += (["M7A", "OUT"] * 3)[:SINK_ROWS + 1]
-    top_bus = 1.0 + ROW_PITCH * (len(bus_nets) - 1)
-    for i in range(3 * SINK_ROWS):
-        y = 1.6 + ROW_PITCH * i
-        fingers = halves[i % SINK_ROWS]
-        pair = [mos(cell, x_s, y, kind, w / nf, l, fingers[0]), mos(cell, right_x, y, kind, w / nf, l, fingers[1])]
-        for k, pick in ((i, 0), (i + 1, 1)):
-            chosen = pair[0][0][pick::2] + pair[1][0][pick::2]
-            bus(cell, chosen, 1.0 + ROW_PITCH * k, reach=vertical[bus_nets[k]] + 0.3)
-        # gate contact over the third stripe, which leaves downwards and so clears the strap
-        vbn_x = []
-        for stripes, strap in pair:
-            stack(cell, "li", "met2", centre(stripes[2]), (strap[1] + strap[3]) / 2)
-            vbn_x.append(centre(stripes[2]))
-    for x in vbn_x:
-        rect(cell, "met2", x - 0.15, 3.7, x + 0.15, top_bus + 1.0)
-    rect(cell, "met2", vbn_x[0] - 0.15, top_bus + 0.7, vbn_x[1] + 0.15, top_bus + 1.0)
-    for k, net in enumerate(bus_nets):
-        stack(cell, "met1", "met2", vertical[net], 1.0 + ROW_PITCH * k)
-    for net in vertical:
-        ks = [k for k, n in enumerate(bus_nets) if n == net]
-        rect(cell, "met2", vertical[net] - 0.2, 1.0 + ROW_PITCH * ks[0], vertical[net] + 0.2, 1.0 + ROW_PITCH * ks[-1])
-    for x in (0.4, x_s + length(halves[0][0], l) + 0.45, sink_right + 0.45):
+    # Magic wants every n diffusion within 15 um of a substrate tie, so a tie strip on li stands
+    # in each gap. Sources take the outer stripes and drains the inner ones, and a met2 joint in
+    # the gap carries each drain bus down to the next device's source bus.
+    kind, w, l, nf = OPAMP[SINK[0][0]]
+    size = length(nf, l)
+    pitch = size + 1.4
+    top_bus = 1.6 + w / nf + 1.0
+    joints = [x_s + i * pitch + size + 0.7 for i in range(len(SINK))]
+    out_x = max(joints[-1] + 0.9, x_m2 + length(OPAMP["XM2"][3], OPAMP["XM2"][2]) + 1.6)
+    vbn_x = []
+    for i, (name, source, drain) in enumerate(SINK):
+        kind, w, l, nf = OPAMP[name]
+        stripes, strap = mos(cell, x_s + i * pitch, 1.6, kind, w / nf, l, nf)
+        low = bus(cell, stripes[0::2], 1.0, reach=joints[i - 1] if i else None)
+        bus(cell, stripes[1::2], top_bus, reach=joints[i] if drain != "OUT" else out_x + 0.3)
+        if source == "VSSA":
+            rect(cell, "met1", low[0], RAIL - 0.1, low[2], 1.0)
+        # gate contact over the third stripe, a source that leaves downwards and so clears the strap
+        vbn_x.append(centre(stripes[2]))
+        stack(cell, "li", "met2", vbn_x[-1], (strap[1] + strap[3]) / 2)
+        rect(cell, "met2", vbn_x[-1] - 0.15, strap[1], vbn_x[-1] + 0.15, top_bus + 1.0)
+    rect(cell, "met2", vbn_x[0] - 0.15, top_bus + 0.7, vbn_x[-1] + 0.15, top_bus + 1.0)
+    for x in joints[:-1]:
+        stack(cell, "met1", "met2", x, 1.0)
+        stack(cell, "met1", "met2", x, top_bus)
+        rect(cell, "met2", x - 0.2, 1.0, x + 0.2, top_bus)
+    stack(cell, "met1", "met2", out_x, top_bus)
+    for x in [0.4] + [x - 0.25 for x in joints]:
         tap(cell, x, 0.38, x + 0.5, top_bus + 0.9, "p", metal=False)
 
     # INPUT ROW
@@ -590,11 +586,9 @@ def opamp(cell):
     rect(cell, "met2", 0.5, 0.25, 0.8, bus_low)
     stack(cell, "met1", "met2", 0.65, 0.25)
     stack(cell, "met1", "met2", 0.65, bus_low)
-    pins["VBN"] = (vbn_x[0], 30.0)
+    pins["VBN"] = (vbn_x[0], top_bus + 1.3)
 
     kind, w, l, nf = OPAMP["XM1"]
-    x_m1 = x_s + length(OPAMP["XM5"][3], OPAMP["XM5"][2]) + 1.0
-    x_m2 = x_m1 + length(nf, l) + 3.3
     m1, m1_strap = mos(cell, x_m1, y_in, kind, w / nf, l, nf)
     m2, m2_strap = mos(cell, x_m2, y_in, kind, w / nf, l, nf)
     bus(cell, m1[0::2], bus_low)
@@ -607,7 +601,7 @@ def opamp(cell):
     pins["INP"] = (centre(m2[0]), -0.5)
 
     # resistors
-    x_rs1 = vertical["OUT"] + 1.5
+    x_rs1 = out_x + 1.5
     x_rs2 = x_rs1 + 2.5
     x_rz = x_rs2 + 2.5
     y_rs = top_bus + 1.16 - RS_LENGTH - 4.16
@@ -640,10 +634,9 @@ def opamp(cell):
         stack(cell, "met1", "met2", x_drop, bus_low)
 
     # output line down to the nulling resistor
-    rect(cell, "met2", vertical["OUT"] - 0.2, 2.0, vertical["OUT"] + 0.2, 1.0 + ROW_PITCH * 11)
-    rect(cell, "met2", vertical["OUT"] - 0.2, 1.85, centre(rz[0]), 2.15)
+    rect(cell, "met2", out_x - 0.2, 1.85, centre(rz[0]), 2.15)
     stack(cell, "met1", "met2", centre(rz[0]), 2.0)
-    pins["OUT"] = (vertical["OUT"], 30.0)
+    pins["OUT"] = (out_x, top_bus / 2)
 
     # LOAD ROW
     # The mirror's drain stripes line up with the pair's, so N1 and N2 run straight up.
@@ -667,8 +660,8 @@ def opamp(cell):
     x_out = centre(m6[-1]) + 0.25
     bus(cell, m6[1::2], out_y, reach=x_out)
     stack(cell, "met1", "met2", x_out, out_y)
-    rect(cell, "met2", x_out, out_y - 0.15, vertical["OUT"] + 0.2, out_y + 0.15)
-    rect(cell, "met2", vertical["OUT"] - 0.2, 1.0 + ROW_PITCH * 11, vertical["OUT"] + 0.2, out_y + 0.15)
+    rect(cell, "met2", x_out, out_y - 0.15, out_x + 0.2, out_y + 0.15)
+    rect(cell, "met2", out_x - 0.2, 2.0, out_x + 0.2, out_y + 0.15)
 
     # N2 over the mirror to the output gate
     n2_y = y_p + OPAMP["XM3"][1] / OPAMP["XM3"][3] + 1.0
@@ -706,8 +699,6 @@ def opamp(cell):
     # VSSA rail
     rect(cell, "met1", 0, 0, width, RAIL)
     tap(cell, 0.1, 0.1, width - 0.1, 0.38, "p")
-    rect(cell, "met2", vertical["VSSA"] - 0.2, 0.25, vertical["VSSA"] + 0.2, 1.0)
-    stack(cell, "met1", "met2", vertical["VSSA"], 0.25)
     return pins
 
 

@@ -16,10 +16,14 @@ XM4 N2 N1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6.75 l=3 ad=1.96 as=1.96 pd=14
 XM5 TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 uA, six unit fingers
 
 * OUTPUT STAGE
-XM6 OUT N2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ its gate loads N2, which sets the output pole with the small Cc
-XM7A OUT VBN M7A VSSA sky130_fd_pr__nfet_01v8 w=142 l=2 nf=71 ad=41.18 as=41.18 pd=284.58 ps=284.58 $ three stacked l = 2 units for output resistance, 21.5 uA at tt
-XM7B M7A VBN M7B VSSA sky130_fd_pr__nfet_01v8 w=142 l=2 nf=71 ad=41.18 as=41.18 pd=284.58 ps=284.58 $ stack unit
-XM7C M7B VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=142 l=2 nf=71 ad=41.18 as=41.18 pd=284.58 ps=284.58 $ stack unit
+XM6 OUT N2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ its gate loads N2, which sets the output pole with the small Cc
+* The sink is drawn as four fingers a device, which keeps the extracted core small. Its fingers
+* are wide enough to lose the narrow-width effect that the 2 um unit diode still carries, so W is
+* trimmed until the sink carries at tt what the 2 um fingers did. The wide fingers still track the
+* diode less closely, with 12 % more current than the 2 um fingers at ss_cold and 8 % less at ff_hot.
+XM7A OUT VBN M7A VSSA sky130_fd_pr__nfet_01v8 w=119.52 l=2 nf=4 ad=17.3304 as=25.9956 pd=120.68 ps=181.02 $ three stacked l = 2 units for output resistance, not 142 um because the wide fingers escape the diode's narrow-width effect, trimmed to 22.2 uA at tt
+XM7B M7A VBN M7B VSSA sky130_fd_pr__nfet_01v8 w=119.52 l=2 nf=4 ad=17.3304 as=25.9956 pd=120.68 ps=181.02 $ stack unit, trimmed below 142 um like XM7A for the wide fingers
+XM7C M7B VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=119.52 l=2 nf=4 ad=17.3304 as=25.9956 pd=120.68 ps=181.02 $ stack unit, trimmed below 142 um like XM7A for the wide fingers
 
 * COMPENSATION
 XCC N2 NZ sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 0.59 pF, GBW with the degeneration and slew with the tail and the sink
