@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all rtl cells layout flow blocks crossings test clean
+.PHONY: all rtl cells layout flow convert blocks crossings test clean
 
 all: rtl cells layout
 
@@ -35,6 +35,11 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py
 	mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/core.py $@
+
+# ONE CONVERSION RUN AT TT
+# Eleven DC inputs through the whole converter, each printed with its code.
+convert: rtl layout
+	signoff sim signoff/chacyra.toml adc_dc --corner tt --samples 0 --out build/signoff/convert
 
 # BLOCK BRING-UP BENCHES AT TT
 blocks: all

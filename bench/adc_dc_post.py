@@ -20,6 +20,7 @@ def main(folder):
     lsb = 2 * vref / 1024
 
     measured = [None] * len(ideal)
+    sampled = [None] * len(ideal)
     done_times = []
     for vin, code, done in conversion.conversions(times, values, vdd / 2):
         nearest = min(range(len(centres)), key=lambda index: abs(centres[index] - vin))
@@ -27,12 +28,14 @@ def main(folder):
             raise SystemExit(f"sampled input {vin:.6f} V is no planned code centre")
         if measured[nearest] is None:
             measured[nearest] = code
+            sampled[nearest] = vin
         done_times.append(done)
     missing = [ideal[index] for index, code in enumerate(measured) if code is None]
     if missing:
         raise SystemExit(f"no code for the inputs at codes {missing}")
 
-    for index, code in enumerate(measured):
+    for index, (vin, code) in enumerate(zip(sampled, measured)):
+        print(f"input_{index:02d}_v = {vin:.6f}")
         print(f"code_{index:02d} = {code}")
     print(f"endpoint_error_lsb = {endpoint.endpoint_error(ideal, measured):.4f}")
 

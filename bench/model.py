@@ -11,20 +11,11 @@ sys.path.insert(0, ROOT)
 
 from meas import linearity, waveform  # noqa: E402
 
-PHASES = ["RST", "B1IN", "B1VO", "T2X", "T2CM", "B2IN", "B2VO", "B2P", "B2M", "B2N",
-          "T3X", "T3CM", "B3VO", "B3P", "B3M", "B3N"]
-ODD = ["B1VO", "T2X", "B2P", "T3CM", "B3VO"]      # C2 transfers, C3 samples VO
-EVEN = ["B1VO", "T3X", "B3P", "T2CM", "B2VO"]     # C3 transfers, C2 samples VO
-BOTTOM = ["B1VO", "T2X", "B2M", "T3CM", "B3P"]   # C3's bottom plate alone on VREFP
-SAMPLING = ["RST", "B1IN", "T2X", "B2IN", "T3CM", "B3M"]
-GAIN_LEVELS = [0.4, 0.65, 0.9, 1.15, 1.4]         # VO of the gain runs, V
+GAIN_LEVELS = 5                                   # VO levels of the gain runs in bench/model_blocks.sp
+LEVEL_NAMES = {1: "plus", 0: "zero", -1: "minus"}
 
-COARSE_STEP = 4e-3                                # threshold search, V
-COARSE_STEPS = 32
-FINE_STEPS = 16
-TOGGLE_BAND = 10e-3                               # widest band of decisions both ways, V
-STROBE_PERIOD = 1.25e-6
-
+TRANSITION_RESOLUTION = 0.005                     # of an LSB
+TRANSITION_MARGIN = 8                             # LSB beyond each end of the search
 RAMP_HITS = 20                                    # conversions per LSB
 RAMP_OVERRANGE = 32                               # LSB beyond each end
 SINE_CONVERSIONS = 4096
@@ -58,10 +49,10 @@ class Corner:
             if not re.search(rf"^\.subckt\s+{cell}\s", cells, re.M | re.I):
                 raise BenchError(f"the netlist holds no {cell}")
         # The drawn core keeps the stage's nets as flat names, the schematic as a hierarchy.
-        if "xstage_t3" in cells:
-            self.sampling_plates = ("xcore.xstage_t3", "xcore.xstage_b3")
-        else:
-            self.sampling_plates = ("xcore.xstage.t3", "xcore.xstage.b3")
+        stage = "xcore.xstage_" if "xstage_t3" in cells else "xcore.xstage."
+        self.plates = {"SAMPLING_TOP": stage + "t3", "SAMPLING_BOTTOM": stage + "b3", "INPUT_PLATE": stage + "b1"}
+        with open(self.header) as handle:
+            self.mismatch = re.search(r"^\.param\s+mc_mm_switch\s*=\s*1\b", handle.read(), re.I | re.M) is not None
 
 
 def setting(name):
@@ -78,6 +69,19 @@ def top_level():
 
 
 # NGSPICE
+
+def fill(name, corner, fields=None):
+    """A deck of bench/ with the corner's header and netlist and the given fields in place of @NAME@."""
+    with open(os.path.join(ROOT, "bench", f"{name}.sp")) as handle:
+        text = handle.read()
+    fields = dict(fields or {}, HEADER=corner.header, NETLIST=corner.netlist)
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BenchError(f"bench/{name}.sp has fields that this bench does not fill: {', '.join(sorted(set(left)))}")
+    return text
+
 
 def run_ngspice(corner, name, text):
     """Run one deck in the corner's folder and return the figures that it echoes."""
@@ -110,359 +114,112 @@ def require(found, names, deck):
     return [found[name] for name in names]
 
 
-def references():
-    return """* SUPPLY AND REFERENCES
-vdda VDDA 0 {vdd}
-ven EN 0 {vdd}
-vrstn RSTN 0 {vdd}
-vrefp_set refp_src 0 {vcm+vref}
-rrefp refp_src refp_board 50
-crefp refp_board 0 100n
-vrefp_ac VREFP refp_board 0
-vvcm_set vcm_src 0 {vcm}
-rvcm vcm_src VCM 50
-cvcm VCM 0 100n
-vrefn_set refn_src 0 {vcm-vref}
-rrefn refn_src VREFN 50
-crefn VREFN 0 100n
-vvin vin_src 0 dc {vcm} ac 0
-rvin vin_src VIN 1k
-"""
-
-
-def configure(closed, vdd):
-    return "\n".join(f"alter v{phase.lower()} dc={vdd if phase in closed else 0}" for phase in PHASES)
-
-
 # CAPACITORS, GAIN AND NOISE
 
-def blocks_deck(corner):
-    phase_sources = "\n".join(f"v{phase.lower()} {phase} 0 0" for phase in PHASES)
-    capacitors = []
-    for tag, closed, transfer in (("odd", ODD, "c2"), ("even", EVEN, "c3")):
-        capacitors.append(f"""{configure(closed, corner.vdd)}
-alter vvo acmag=1
-ac lin 1 1k 1k
-let tmp = imag(i(vxac)) / (2 * pi * 1k)
-echo "c1_{tag} = $&tmp"
-alter vvo acmag=0
-alter vrefp_ac acmag=1
-ac lin 1 1k 1k
-let tmp = imag(i(vxac)) / (2 * pi * 1k)
-echo "{transfer} = $&tmp"
-alter vrefp_ac acmag=0
-alter vxac acmag=1
-ac lin 1 1k 1k
-let tmp = -imag(i(vxac)) / (2 * pi * 1k)
-echo "x_total_{tag} = $&tmp"
-alter vxac acmag=0""")
-    gains = []
-    for index, level in enumerate(GAIN_LEVELS):
-        gains.append(f"""alter vshift dc={level - corner.vcm:.4f}
-op
-let tmp = v(VO)
-echo "level_{index} = $&tmp"
-ac lin 1 10m 10m
-let tmp = db(v(OUT) / v(X))
-echo "gain_{index} = $&tmp\"""")
-    top, bottom = corner.sampling_plates
-    return f"""model blocks: capacitors, gain and noise of the stage
-.include {corner.header}
-* KLU breaks .noise, so this deck uses the default solver.
-.option sparse
-.include {corner.netlist}
-
-{references()}
-* PHASES
-{phase_sources}
-
-* BLOCKS
-* In the order of the top level, so that every device takes its mismatch draw from there.
-xbias VBN VBP PD PDB VDDA 0 bias
-xpowerdown EN RSTN PD PDB VBN VBP VDDA 0 powerdown
-xladder VREFP VREFN VTH_HI VTH_LO PD PDB VDDA 0 ladder
-xcomp_hi VO VTH_HI 0 HI HI_B VALID_HI VDDA 0 comparator
-xcomp_lo VO VTH_LO 0 LO LO_B VALID_LO VDDA 0 comparator
-xcore VIN VREFP VCM VREFN X OUT VO {' '.join(PHASES)} VBN VDDA 0 core
-
-* LOOP
-* The inductor closes the op-amp's DC loop from OUT to X and is open at the AC frequencies.
-* For the capacitances X and VO are held at their own operating point by sources, so the
-* current into X measures the coupling from VO, VREFP or X itself.
-rlink OUT VO 1m
-lfb OUT FB 1e9
-vshift FB X dc 0 ac 0
-rhold X XH 1e12
-vxac XH 0 dc 0 ac 0
-rvo vo_src VO 1e12
-vvo vo_src 0 dc {{vcm}} ac 0
-
-.control
-set num_threads=1
-
-* CAPACITORS
-{configure(ODD, corner.vdd)}
-op
-let tmp = v(X)
-set x_rest = $&tmp
-let tmp = v(VO)
-set vo_rest = $&tmp
-alter vxac dc=$x_rest
-alter vvo dc=$vo_rest
-alter rvo 1m
-alter rhold 1m
-{chr(10).join(capacitors)}
-{configure(BOTTOM, corner.vdd)}
-alter vrefp_ac acmag=1
-ac lin 1 1k 1k
-let tmp = imag(i(vxac)) / (2 * pi * 1k)
-echo "c_bottom = $&tmp"
-alter vrefp_ac acmag=0
-{configure(SAMPLING, corner.vdd)}
-alter vvin acmag=1
-ac lin 1 1k 1k
-let tmp = imag(i(vxac)) / (2 * pi * 1k)
-echo "c_sample = $&tmp"
-alter vvin acmag=0
-alter rvo 1e12
-alter rhold 1e12
-
-* GAIN
-{configure(ODD, corner.vdd)}
-alter vshift acmag=1
-{chr(10).join(gains)}
-
-* NOISE ACROSS THE SAMPLING CAPACITOR
-alter vshift dc=0
-noise v({bottom}, {top}) vshift dec 10 1k 1g
-let tmp = onoise_total
-echo "sampled_noise = $&tmp"
-.endc
-.end
-"""
-
-
 def measure_blocks(corner):
-    found = run_ngspice(corner, "model_blocks", blocks_deck(corner))
-    c1_odd, c1_even, c2, c3, total_odd, total_even, c_bottom, c_sample, noise = require(
-        found, ["c1_odd", "c1_even", "c2", "c3", "x_total_odd", "x_total_even", "c_bottom", "c_sample",
-                "sampled_noise"], "model_blocks")
-    levels = require(found, [f"level_{index}" for index in range(len(GAIN_LEVELS))], "model_blocks")
-    gains = require(found, [f"gain_{index}" for index in range(len(GAIN_LEVELS))], "model_blocks")
-    for name, value in (("c1", c1_odd), ("c2", c2), ("c3", c3)):
+    found = run_ngspice(corner, "model_blocks", fill("model_blocks", corner, corner.plates))
+    names = ["c1_odd", "c1_even", "c2", "c3", "x_total_odd", "x_total_even", "c_bottom", "c_sample",
+             "sample_noise", "residue_noise"]
+    c1_odd, c1_even, c2, c3, total_odd, total_even, c_bottom, c_sample, sample_noise, residue_noise = require(
+        found, names, "model_blocks")
+    levels = require(found, [f"level_{index}" for index in range(1, GAIN_LEVELS + 1)], "model_blocks")
+    gains = require(found, [f"gain_{index}" for index in range(1, GAIN_LEVELS + 1)], "model_blocks")
+    for name, value in (("c1_odd", c1_odd), ("c1_even", c1_even), ("c2", c2), ("c3", c3)):
         if not 0.5e-12 < value < 2e-12:
             raise BenchError(f"{name} reads {value:.4g} F, no stage capacitor")
     if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
         raise BenchError(f"the gain runs did not move VO in order: {levels}")
     parameters = {
-        "c1": (c1_odd + c1_even) / 2,
+        "c1_odd": c1_odd,
+        "c1_even": c1_even,
         "c2": c2,
         "c3": c3,
         "cp": (total_odd - c1_odd - c2 + total_even - c1_even - c3) / 2,
         "c_bottom": c_bottom,
         "c_sample": c_sample,
-        # The model adds its noise to each residue, which the next transfer doubles, whereas the
-        # charge sampled on the capacitor reaches the residue once, so half of it is taken.
-        "noise_rms": noise / 2,
+        "noise_sample": sample_noise,
+        # The model adds this to each new residue, which the next transfer doubles, whereas the
+        # charge sampled on the capacitor reaches the next residue once, so half is taken.
+        "noise_residue": residue_noise / 2,
     }
     for index, (level, gain) in enumerate(zip(levels, gains), 1):
         parameters[f"gain_vo_{index}"] = level
         parameters[f"gain_db_{index}"] = gain
-    return parameters
+    return parameters, {"sample_noise": sample_noise, "residue_noise": residue_noise}
 
 
 # THRESHOLDS
 
-def staircase(start, step, count):
-    """PWL points that hold each level for one strobe and move 0.3 us after it."""
-    points = [f"0 {start:.6f}"]
-    for index in range(1, count):
-        when = index * STROBE_PERIOD - 0.95e-6
-        points.append(f"{when * 1e6:.4f}u {start + (index - 1) * step:.6f}")
-        points.append(f"{(when + 1e-9) * 1e6:.4f}u {start + index * step:.6f}")
-    return " ".join(points)
+def measure_thresholds(corner):
+    """Both switching levels from the bisection of bench/model_thresholds.sp."""
+    found = run_ngspice(corner, "model_thresholds", fill("model_thresholds", corner))
+    names = ["tap_hi", "tap_lo", "bracket_low_hi", "bracket_low_lo", "bracket_high_hi", "bracket_high_lo",
+             "vth_hi", "vth_lo"]
+    values = dict(zip(names, require(found, names, "model_thresholds")))
+    for side in ("hi", "lo"):
+        if values[f"bracket_low_{side}"] > corner.vdd / 2 or values[f"bracket_high_{side}"] < corner.vdd / 2:
+            raise BenchError(f"the {side} comparator does not switch within 40 mV of its tap")
+    return {"vth_hi": values["vth_hi"], "vth_lo": values["vth_lo"]}, (values["tap_hi"], values["tap_lo"])
 
 
-def thresholds_deck(corner, starts, step, count):
-    return f"""model thresholds: comparator switching levels on the ladder taps
-.include {corner.header}
-.include {corner.netlist}
+# STAGE OFFSETS
 
-{references()}
-* BLOCKS
-* In the order of the top level, where the stage comes after the comparators, so each device
-* takes its mismatch draw from there. The stage itself is left out, as it would take four fifths
-* of this run's time.
-xbias VBN VBP PD PDB VDDA 0 bias
-xpowerdown EN RSTN PD PDB VBN VBP VDDA 0 powerdown
-xladder VREFP VREFN VTH_HI VTH_LO PD PDB VDDA 0 ladder
-xcomp_hi VOH VTH_HI STROBE HI HI_B VALID_HI VDDA 0 comparator
-xcomp_lo VOL VTH_LO STROBE LO LO_B VALID_LO VDDA 0 comparator
-
-* RESIDUE STAND-INS
-* Each comparator has its own staircase, one level a strobe, so both searches run at once.
-vvoh voh_src 0 pwl({staircase(starts[0], step, count)})
-rvoh voh_src VOH 1k
-xcvoh VOH 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-vvol vol_src 0 pwl({staircase(starts[1], step, count)})
-rvol vol_src VOL 1k
-xcvol VOL 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-
-* STROBE DRIVER
-* Reset for 5 ns at the start of each 1.25 us period, as in the converter.
-vstb stb_src 0 pulse(0 {{vdd}} 0 0.5n 0.5n 5n {STROBE_PERIOD * 1e6}u)
-rstb stb_src STB_G 100
-xstb_p STROBE STB_G VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstb_n STROBE STB_G 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* At the default trtol of 7 some strobes were taken in too few steps and a decision 8 mV from
-* the threshold came out wrong at ss_cold, so this deck runs at trtol 1 as the stage run does.
-.option trtol=1
-
-.control
-set num_threads=1
-save v(HI) v(LO) v(VOH) v(VOL) v(VTH_HI) v(VTH_LO)
-tran 10n {count * STROBE_PERIOD * 1e6:.4f}u
-wrdata model_thresholds.txt v(HI) v(LO) v(VOH) v(VOL) v(VTH_HI) v(VTH_LO)
-.endc
-.end
-"""
+PHASE_TIME = 1.25e-6
+FIRST_EDGES = [2.5e-6, 10e-6, 17.5e-6]           # P4 of each conversion in bench/model_stage.sp
+DECISION_MARGIN = 10e-3                          # overdrive beyond which a decision must follow the residue, V
+OFFSET_SPREAD = 3e-3                             # largest offset of one parity from the parity's mean, V
+PLAN_STEP = 0.002                                # input grid of the stage plan, of VREF
+PLAN_RESIDUES = (0.55, 0.7, 0.95)                # largest residue a plan may reach, of VREF, tried in turn
 
 
-def switching_bracket(decisions, start, step, what):
-    """The highest level below the switch of a staircase, whose level k is start + k * step.
+def decisions(start, upper, lower, count=3):
+    """The first decisions of an ideal conversion and the residues they are made on, all of VREF."""
+    residue, digits, residues = start, [], []
+    for _ in range(count):
+        digit = 1 if residue > upper else (0 if residue > lower else -1)
+        digits.append(digit)
+        residues.append(residue)
+        residue = 2 * residue - digit
+    return digits, residues
 
-    None when the comparator decides high at the first level or low at the last. Near its
-    threshold a comparator may decide both ways over a narrow band; the switch is then taken
-    where as many levels lie below it as it decided low, which is the first switch when the
-    decisions are monotonic. A band wider than TOGGLE_BAND is refused.
+
+def plan_inputs(upper, lower):
+    """Inputs of the three stage conversions, of VREF from VCM, for thresholds upper and lower.
+
+    The first decisions of the three are +1, 0 and -1, and P6 (even) and P7 (odd) apply every
+    level once between them, so each offset is taken with a mixed history. Of the plans that
+    keep every residue within the smallest bound that allows one, the one whose decisions lie
+    farthest from both thresholds is taken.
     """
-    if not decisions or step <= 0:
-        raise BenchError(f"{what} has no decisions or no step")
-    if decisions[0] or not decisions[-1]:
-        return None
-    first_high = decisions.index(True)
-    last_low = len(decisions) - 1 - decisions[::-1].index(False)
-    if last_low > first_high and (last_low - first_high + 1) * step > TOGGLE_BAND:
-        raise BenchError(f"{what} decided both ways over {(last_low - first_high + 1) * step * 1e3:.2f} mV")
-    return start + (decisions.count(False) - 1) * step
+    if not -1 < lower < upper < 1:
+        raise BenchError(f"thresholds at {upper:.3f} and {lower:.3f} of VREF leave no plan")
+    for bound in PLAN_RESIDUES:
+        classes = {1: [], 0: [], -1: []}
+        steps = int(round(bound / PLAN_STEP))
+        for index in range(-steps, steps + 1):
+            start = index * PLAN_STEP
+            digits, residues = decisions(start, upper, lower)
+            if max(abs(value) for value in residues) > bound:
+                continue
+            margin = min(min(abs(value - upper), abs(value - lower)) for value in residues)
+            classes[digits[0]].append((margin, start, digits))
+        for found in classes.values():
+            found.sort(reverse=True)
+        best = None
+        for high in classes[1][:60]:
+            for middle in classes[0][:60]:
+                for low in classes[-1][:60]:
+                    margin = min(high[0], middle[0], low[0])
+                    if best and margin <= best[0]:
+                        continue
+                    chosen = (high, middle, low)
+                    if all({plan[2][phase] for plan in chosen} == {1, 0, -1} for phase in (1, 2)):
+                        best = (margin, [plan[1] for plan in chosen])
+        if best:
+            return best[1], best[0]
+    raise BenchError(f"no stage plan for thresholds at {upper:.3f} and {lower:.3f} of VREF")
 
 
-def search_thresholds(corner):
-    """Switching level of each comparator on its own staircase, coarse then fine.
-
-    The coarse search is centred on the ideal taps. A comparator that does not switch there is
-    searched again around the tap voltage that the run found.
-    """
-    names = ["hi", "lo", "voh", "vol", "tap_hi", "tap_lo"]
-    centres = [corner.vcm + corner.vref / 4, corner.vcm - corner.vref / 4]
-    width = COARSE_STEP * COARSE_STEPS
-
-    def staircase_run(stage, starts, step, count):
-        run_ngspice(corner, f"model_thresholds_{stage}", thresholds_deck(corner, starts, step, count))
-        times, values = waveform.read_wrdata(os.path.join(corner.folder, "model_thresholds.txt"), names)
-        brackets = []
-        for side, start in zip(("hi", "lo"), starts):
-            # Each decision is read 1 us after its strobe, just before the level moves.
-            decisions = [waveform.value_at(times, values[side], index * STROBE_PERIOD + 1e-6) > corner.vdd / 2
-                         for index in range(count)]
-            brackets.append(switching_bracket(decisions, start, step, f"the {side} comparator's {stage} search"))
-        taps = [waveform.value_at(times, values[name], 1e-6) for name in ("tap_hi", "tap_lo")]
-        return brackets, taps
-
-    starts = [centre - width / 2 for centre in centres]
-    brackets, taps = staircase_run("coarse", starts, COARSE_STEP, COARSE_STEPS + 1)
-    if None in brackets:
-        starts = [tap - width / 2 for tap in taps]
-        brackets, taps = staircase_run("recentred", starts, COARSE_STEP, COARSE_STEPS + 1)
-        for side, bracket in zip(("hi", "lo"), brackets):
-            if bracket is None:
-                raise BenchError(f"the {side} comparator did not switch within {width * 500:.0f} mV of its tap")
-    # The fine search spans one and a half coarse steps either side of the coarse switching level,
-    # since a comparator that decides both ways near it may switch a little above or below.
-    step = COARSE_STEP / FINE_STEPS
-    brackets, taps = staircase_run("fine", [bracket - COARSE_STEP for bracket in brackets], step,
-                                   3 * FINE_STEPS + 1)
-    for side, bracket in zip(("hi", "lo"), brackets):
-        if bracket is None:
-            raise BenchError(f"the {side} comparator did not switch inside its fine search")
-    levels = [bracket + step / 2 for bracket in brackets]
-    return {"vth_hi": levels[0], "vth_lo": levels[1]}, taps
-
-
-# STAGE OFFSET
-
-STAGE_FIRST_EDGE = 2.5e-6        # rising edge into P4
-STAGE_LAST_PHASE = 11            # the run stops after the decision that ends it
-DECISION_MARGIN = 10e-3          # overdrive beyond which a decision must follow the residue, V
-OFFSET_SPREAD = 3e-3             # largest offset of one phase from its parity's mean, V
-STAGE_INPUT = 0.2               # of VREF above VCM, which keeps P5 to P7 in range even with a threshold at 3/4 VREF
-
-
-def stage_deck(corner):
-    launch = STAGE_FIRST_EDGE - 1.25e-6
-    edges = {"first": launch + 2.5e-9, "conv": launch + 2.5e-6 + 2.5e-9, "idle": launch + 12.5e-6 + 2.5e-9}
-
-    def step(when, rising):
-        low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
-        return f"{when * 1e6:.4f}u {low} {(when + 1e-9) * 1e6:.4f}u {high}"
-
-    stop = STAGE_FIRST_EDGE + (STAGE_LAST_PHASE - 3) * 1.25e-6 + 0.6e-6
-    return f"""model stage: one conversion of the whole analog top with the modes from sources
-.include {corner.header}
-.include {corner.netlist}
-{top_level()}
-* SUPPLY, CLOCK AND CONTROLS
-* The run starts from the operating point with the macro enabled, so the bias is settled from
-* the start. A release from a dead bias 4.8 us before P4 gave the same offsets within 0.02 mV.
-vvdda VDDA 0 {{vdd}}
-vclk clk_src 0 pulse(0 {{vdd}} 0 5n 5n 1.245u 2.5u)
-rclk clk_src CLK 1k
-ven en_src 0 {{vdd}}
-ren en_src EN 1k
-vrstn rstn_src 0 {{vdd}}
-rrstn rstn_src RSTN 1k
-
-* MODES
-* Launched on the falling edge before each mode change, as the sequencer does.
-vsample sample_src 0 pwl(0 {{vdd}} {step(edges['first'], False)})
-rsample sample_src SAMPLE 1k
-vfirst first_src 0 pwl(0 0 {step(edges['first'], True)} {step(edges['conv'], False)})
-rfirst first_src FIRST 1k
-vconv conv_src 0 pwl(0 0 {step(edges['conv'], True)} {step(edges['idle'], False)})
-rconv conv_src CONV 1k
-
-* REFERENCES AND INPUT
-vrefp_set refp_src 0 {{vcm+vref}}
-rrefp refp_src VREFP 50
-crefp VREFP 0 100n
-vvcm_set vcm_src 0 {{vcm}}
-rvcm vcm_src VCM 50
-cvcm VCM 0 100n
-vrefn_set refn_src 0 {{vcm-vref}}
-rrefn refn_src VREFN 50
-crefn VREFN 0 100n
-vvin vin_src 0 {{vcm+{STAGE_INPUT}*vref}}
-rvin vin_src VIN 1k
-
-xdut VIN VREFP VCM VREFN CLK EN RSTN SAMPLE FIRST CONV HI LO VDDA 0 chacyra
-
-* Without a code model in the deck ngspice keeps its default trtol of 7, where steps of up to
-* 50 ns passed over some 5 ns strobes and left a latch at its old decision. The converter
-* benches run at the trtol of 1 that d_cosim sets, and so does this one.
-* With the trapezoidal rule one mismatch sample flipped a held retiming flop in a single 0.9 ns
-* step over the DAC drivers' switching; at reltol 1e-4, or with Gear, it held. Gear costs about
-* half as much time again.
-.option trtol=1 method=gear
-
-.control
-set num_threads=1
-save v(xdut.vo) v(HI) v(LO) v(VIN) v(VCM) v(VREFP) v(VREFN)
-tran 50n {stop * 1e6:.4f}u
-wrdata model_stage.txt v(xdut.vo) v(HI) v(LO) v(VIN) v(VCM) v(VREFP) v(VREFN)
-.endc
-.end
-"""
 
 
 class ChargeBalance:
@@ -502,98 +259,108 @@ class ChargeBalance:
             return -self.inverse_gain_integral(vcm, vcm + residue)
         return self.inverse_gain_integral(vcm + residue, vcm)
 
-    def balance(self, charge, ct, vdac, guess):
-        c1, cp = self.p["c1"], self.p["cp"]
+    def balance(self, c1, charge, ct, vdac, guess):
+        cp = self.p["cp"]
         following = guess
         for _ in range(2):
             following = ((c1 + ct + cp) * self.summing_node(following) - ct * vdac - charge) / c1
         return following
 
-    def transfer(self, residue, held, ct, vdac, previous_level):
-        c1, cp = self.p["c1"], self.p["cp"]
+    def transfer(self, c1, residue, held, ct, vdac, previous_level):
+        cp = self.p["cp"]
         x = self.summing_node(residue)
         charge = c1 * (x - residue) + cp * x - ct * held + self.p["c_bottom"] * (residue - previous_level)
-        return self.balance(charge, ct, vdac, residue + ct / c1 * (held - vdac))
+        return self.balance(c1, charge, ct, vdac, residue + ct / c1 * (held - vdac))
 
     def first_transfer(self, sampled, vdac):
-        return self.balance(-self.p["c_sample"] * sampled, self.p["c2"], vdac, 2 * sampled - vdac)
+        return self.balance(self.p["c1_odd"], -self.p["c_sample"] * sampled, self.p["c2"], vdac, 2 * sampled - vdac)
 
 
 def measure_offsets(corner, parameters):
-    """Each phase's residue against the charge balance of the residue before it."""
-    run_ngspice(corner, "model_stage", stage_deck(corner))
+    """The offset of each transfer against the charge balance of the residue before it.
+
+    Each of the three conversions gives P5 at one first decision, P6 (even) and P7 (odd). The
+    inputs are planned for the measured thresholds, so a comparator on the wrong tap still gives
+    every level.
+    """
     names = ["vo", "hi", "lo", "vin", "vcm", "vrefp", "vrefn"]
+    inputs, margin = plan_inputs((parameters["vth_hi"] - corner.vcm) / corner.vref,
+                                 (parameters["vth_lo"] - corner.vcm) / corner.vref)
+    fields = {"TOP": top_level()}
+    fields.update({f"INPUT_{index}": f"{{vcm+{value:.4f}*vref}}" for index, value in enumerate(inputs)})
+    run_ngspice(corner, "model_stage", fill("model_stage", corner, fields))
     times, values = waveform.read_wrdata(os.path.join(corner.folder, "model_stage.txt"), names)
     at = lambda name, when: waveform.value_at(times, values[name], when)  # noqa: E731
 
-    middle = STAGE_FIRST_EDGE + 6e-6
+    middle = FIRST_EDGES[0] + 2e-6
     vcm, vrefp, vrefn = at("vcm", middle), at("vrefp", middle), at("vrefn", middle)
     parameters.update(vcm=vcm, vref=(vrefp - vrefn) / 2)
     balance = ChargeBalance(parameters)
     levels = {1: parameters["vref"], 0: 0.0, -1: -parameters["vref"]}
 
-    # Phase k (4 to STAGE_LAST_PHASE) ends at the edge STAGE_FIRST_EDGE + (k - 3) * 1.25 us. Phases are used
-    # up to the first residue outside the range where the gain was measured, so a fault that
-    # drives the residue out of range still leaves the first transfers.
-    residues, digits = {}, {}
-    for phase in range(4, STAGE_LAST_PHASE + 1):
-        edge = STAGE_FIRST_EDGE + (phase - 3) * 1.25e-6 + 2.5e-9
-        residues[phase] = at("vo", edge - 5e-9) - vcm
-        if abs(residues[phase]) > parameters["vref"]:
-            break
-        high, low = at("hi", edge + 0.5e-6) > corner.vdd / 2, at("lo", edge + 0.5e-6) > corner.vdd / 2
-        if high and not low:
-            raise BenchError(f"the upper comparator decided high and the lower one low after P{phase}")
-        # A latch that holds its old value against a clear overdrive means a strobe was lost,
-        # and the phases after it would give no stage offset.
-        for name, decided in (("vth_hi", high), ("vth_lo", low)):
-            overdrive = residues[phase] + vcm - parameters[name]
-            if abs(overdrive) > DECISION_MARGIN and decided != (overdrive > 0):
-                raise BenchError(f"the comparator on {name[4:]} missed a decision at the end of P{phase}, "
-                                 f"{overdrive * 1e3:.1f} mV from its threshold")
-        digits[phase] = 1 if high else (0 if low else -1)
+    offsets = {"first": {}, "even": {}, "odd": {}}
+    first_errors = []
+    for start in FIRST_EDGES:
+        # Phase k (4 to 7) ends at the edge start + (k - 3) * 1.25 us.
+        residues, digits = {}, {}
+        for phase in range(4, 8):
+            edge = start + (phase - 3) * PHASE_TIME + 2.5e-9
+            residues[phase] = at("vo", edge - 5e-9) - vcm
+            if phase == 7:
+                break
+            high, low = at("hi", edge + 0.5e-6) > corner.vdd / 2, at("lo", edge + 0.5e-6) > corner.vdd / 2
+            if high and not low:
+                raise BenchError(f"the upper comparator decided high and the lower one low after P{phase}")
+            # A latch that holds its old value against a clear overdrive means a strobe was lost.
+            for name, decided in (("vth_hi", high), ("vth_lo", low)):
+                overdrive = residues[phase] + vcm - parameters[name]
+                if abs(overdrive) > DECISION_MARGIN and decided != (overdrive > 0):
+                    raise BenchError(f"the comparator on {name[4:]} missed a decision at the end of P{phase}, "
+                                     f"{overdrive * 1e3:.1f} mV from its threshold")
+            digits[phase] = 1 if high else (0 if low else -1)
+        sampled = at("vin", start - 0.5e-6) - vcm
+        first_errors.append(residues[4] - sampled)
+        offsets["first"].setdefault(digits[4], []).append(
+            residues[5] - balance.first_transfer(sampled, levels[digits[4]]))
+        offsets["even"].setdefault(digits[5], []).append(residues[6] - balance.transfer(
+            parameters["c1_even"], residues[5], residues[5], parameters["c3"], levels[digits[5]], levels[digits[4]]))
+        offsets["odd"].setdefault(digits[6], []).append(residues[7] - balance.transfer(
+            parameters["c1_odd"], residues[6], residues[6], parameters["c2"], levels[digits[6]], levels[digits[5]]))
 
-    # P4 also shows what the bottom plates moving around C2's floating one coupled into it. That
-    # charge leaves when the plate goes to the DAC level, so P5 is predicted from VIN.
-    sampled = at("vin", STAGE_FIRST_EDGE - 0.5e-6) - vcm
-    offsets = {}
-    if 5 in digits:
-        offsets[5] = residues[5] - balance.first_transfer(sampled, levels[digits[4]])
-    for phase in range(6, STAGE_LAST_PHASE + 1):
-        if phase not in digits:
-            break
-        ct = parameters["c3"] if phase % 2 == 0 else parameters["c2"]
-        previous = levels[digits[phase - 2]]
-        predicted = balance.transfer(residues[phase - 1], residues[phase - 1], ct, levels[digits[phase - 1]], previous)
-        offsets[phase] = residues[phase] - predicted
-    odd = [offsets[phase] for phase in range(7, STAGE_LAST_PHASE + 1, 2) if phase in offsets]
-    even = [offsets[phase] for phase in range(6, STAGE_LAST_PHASE + 1, 2) if phase in offsets]
-    if 5 not in offsets or not odd or not even:
-        last = max(residues)
-        raise BenchError(f"the residue left the {parameters['vref'] * 1e3:.0f} mV range in P{last} "
-                         f"({residues[last] * 1e3:.0f} mV), too early for the stage offsets")
-    parameters["offset_first"] = offsets[5]
-    parameters["offset_odd"] = sum(odd) / len(odd)
-    parameters["offset_even"] = sum(even) / len(even)
-    spread = max(max(abs(value - parameters["offset_odd"]) for value in odd),
-                 max(abs(value - parameters["offset_even"]) for value in even))
+    spread = 0.0
+    for parity, found in offsets.items():
+        missing = [LEVEL_NAMES[level] for level in LEVEL_NAMES if level not in found]
+        if missing:
+            raise BenchError(f"the stage run gave no {parity} transfer at the {', '.join(missing)} level")
+        for level, measured in found.items():
+            parameters[f"offset_{parity}_{LEVEL_NAMES[level]}"] = sum(measured) / len(measured)
+        every = [value for measured in found.values() for value in measured]
+        mean = sum(every) / len(every)
+        spread = max(spread, max(abs(value - mean) for value in every))
     if spread > OFFSET_SPREAD:
         raise BenchError(f"the stage offsets of one parity differ by up to {spread * 1e3:.2f} mV from their mean")
-    return spread, residues[4] - sampled, len(offsets)
+    return spread, first_errors, inputs, margin
 
 
 def extract(corner):
     """Every model parameter from the block runs of this corner and sample."""
-    parameters = measure_blocks(corner)
-    thresholds, taps = search_thresholds(corner)
+    parameters, noise = measure_blocks(corner)
+    thresholds, taps = measure_thresholds(corner)
     parameters.update(thresholds)
-    spread, first_error, transfers = measure_offsets(corner, parameters)
-    path = os.path.join(corner.folder, "model_params.txt")
+    spread, first_errors, inputs, margin = measure_offsets(corner, parameters)
+    path = write_parameters(corner, "model_params.txt", parameters)
+    return parameters, path, dict(noise, tap_hi=taps[0], tap_lo=taps[1], offset_spread=spread,
+                                  first_residue_errors=first_errors, stage_inputs=inputs, stage_margin=margin)
+
+
+def write_parameters(corner, name, parameters, noise=True):
+    path = os.path.join(corner.folder, name)
     with open(path, "w") as handle:
-        for name, value in parameters.items():
-            handle.write(f"{name} {value:.9g}\n")
-    return parameters, path, {"tap_hi": taps[0], "tap_lo": taps[1], "offset_spread": spread,
-                              "first_residue_error": first_error, "offset_transfers": transfers}
+        for key, value in parameters.items():
+            if not noise and key.startswith("noise_"):
+                value = 0.0
+            handle.write(f"{key} {value:.9g}\n")
+    return path
 
 
 # MODEL IN ICARUS
@@ -608,29 +375,46 @@ def compile_model(corner):
     return binary
 
 
-def run_model(corner, binary, params_path, name, arguments, count):
-    codes_path = os.path.join(corner.folder, f"model_{name}_codes.txt")
-    if os.path.exists(codes_path):
-        os.remove(codes_path)
+def run_vvp(corner, binary, params_path, name, arguments):
+    """One model run in Icarus; returns the path of the file that it wrote."""
+    output = os.path.join(corner.folder, f"model_{name}_codes.txt")
+    if os.path.exists(output):
+        os.remove(output)
     command = ["vvp", "-n", binary, f"+model_params={params_path}", f"+model_seed={corner.seed + 1}",
-               f"+codes={codes_path}"] + arguments
+               f"+codes={output}"] + arguments
     result = subprocess.run(command, capture_output=True, text=True)
     with open(os.path.join(corner.folder, f"model_{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower() or not os.path.exists(output):
         raise BenchError(f"the model's {name} run failed, see model_{name}.log")
-    with open(codes_path) as handle:
+    return output
+
+
+def run_model(corner, binary, params_path, name, arguments, count):
+    path = run_vvp(corner, binary, params_path, name, arguments)
+    with open(path) as handle:
         codes = [int(line) for line in handle if line.strip()]
     if len(codes) != count:
         raise BenchError(f"the model's {name} run gave {len(codes)} codes for {count} conversions")
     return codes
 
 
-def main():
-    corner = Corner()
-    parameters, params_path, extra = extract(corner)
-    binary = compile_model(corner)
+def static_linearity(corner, binary, parameters):
+    """INL and DNL of the noise-free model from the input at every code transition."""
+    quiet = write_parameters(corner, "model_params_noiseless.txt", parameters, noise=False)
+    lsb = 2 * parameters["vref"] / 1024
+    low = parameters["vcm"] - parameters["vref"] - TRANSITION_MARGIN * lsb
+    high = parameters["vcm"] + parameters["vref"] + TRANSITION_MARGIN * lsb
+    path = run_vvp(corner, binary, quiet, "transitions",
+                   ["+shape=transitions", f"+low={low:.9f}", f"+high={high:.9f}",
+                    f"+resolution={TRANSITION_RESOLUTION * lsb:.12g}"])
+    with open(path) as handle:
+        transitions = linearity.parse_transitions(handle.read().splitlines())
+    return linearity.transition_dnl_inl(transitions)
 
+
+def noisy_figures(corner, binary, params_path, parameters):
+    """The code-density ramp and the sine, both with the model's noise."""
     lsb = 2 * parameters["vref"] / 1024
     conversions = (1024 + 2 * RAMP_OVERRANGE) * RAMP_HITS
     low = parameters["vcm"] - parameters["vref"] - RAMP_OVERRANGE * lsb
@@ -639,34 +423,49 @@ def main():
                      ["+shape=ramp", f"+conversions={conversions}", f"+low={low:.9f}", f"+high={high:.9f}"],
                      conversions)
     dnl, inl = linearity.dnl_inl(linearity.histogram(ramp))
-
     sine = run_model(corner, binary, params_path, "sine",
                      ["+shape=sine", f"+conversions={SINE_CONVERSIONS}", f"+cycles={SINE_CYCLES}",
                       f"+centre={parameters['vcm']:.9f}", f"+amplitude={SINE_AMPLITUDE * parameters['vref']:.9f}"],
                      SINE_CONVERSIONS)
+    return linearity.worst(inl), linearity.worst(dnl), linearity.sndr_db(sine, SINE_CYCLES)
 
-    print(f"c1_ff = {parameters['c1'] * 1e15:.3f}")
-    print(f"c2_ff = {parameters['c2'] * 1e15:.3f}")
-    print(f"c3_ff = {parameters['c3'] * 1e15:.3f}")
-    print(f"cp_ff = {parameters['cp'] * 1e15:.3f}")
-    print(f"c_bottom_ff = {parameters['c_bottom'] * 1e15:.3f}")
-    for index in range(1, len(GAIN_LEVELS) + 1):
+
+def main():
+    corner = Corner()
+    parameters, params_path, extra = extract(corner)
+    binary = compile_model(corner)
+    dnl, inl = static_linearity(corner, binary, parameters)
+
+    for name in ("c1_odd", "c1_even", "c2", "c3", "cp", "c_bottom", "c_sample"):
+        print(f"{name}_ff = {parameters[name] * 1e15:.3f}")
+    for index in range(1, GAIN_LEVELS + 1):
         print(f"gain_{index}_db = {parameters[f'gain_db_{index}']:.3f}")
-    print(f"offset_first_mv = {parameters['offset_first'] * 1e3:.4f}")
-    print(f"offset_odd_mv = {parameters['offset_odd'] * 1e3:.4f}")
-    print(f"offset_even_mv = {parameters['offset_even'] * 1e3:.4f}")
+    for parity in ("first", "odd", "even"):
+        for level in ("plus", "zero", "minus"):
+            print(f"offset_{parity}_{level}_mv = {parameters[f'offset_{parity}_{level}'] * 1e3:.4f}")
     print(f"offset_spread_mv = {extra['offset_spread'] * 1e3:.4f}")
-    print(f"offset_transfers = {extra['offset_transfers']}")
-    print(f"first_residue_error_mv = {extra['first_residue_error'] * 1e3:.4f}")
+    for index, (value, error) in enumerate(zip(extra["stage_inputs"], extra["first_residue_errors"])):
+        print(f"stage_input_{index}_vref = {value:.4f}")
+        print(f"first_residue_error_{index}_mv = {error * 1e3:.4f}")
+    print(f"stage_plan_margin_vref = {extra['stage_margin']:.4f}")
     print(f"vth_hi_mv = {(parameters['vth_hi'] - parameters['vcm']) * 1e3:.3f}")
     print(f"vth_lo_mv = {(parameters['vth_lo'] - parameters['vcm']) * 1e3:.3f}")
     print(f"comparator_offset_hi_mv = {(parameters['vth_hi'] - extra['tap_hi']) * 1e3:.3f}")
     print(f"comparator_offset_lo_mv = {(parameters['vth_lo'] - extra['tap_lo']) * 1e3:.3f}")
-    print("# ngspice has no periodic noise analysis, so the noise is an estimate from .noise")
-    print(f"noise_uv = {parameters['noise_rms'] * 1e6:.2f}")
+    print("# ngspice has no periodic noise analysis, so both noise figures are estimates from .noise")
+    print(f"sample_noise_uv = {extra['sample_noise'] * 1e6:.2f}")
+    print(f"residue_noise_uv = {extra['residue_noise'] * 1e6:.2f}")
     print(f"inl_lsb = {linearity.worst(inl):.4f}")
     print(f"dnl_lsb = {linearity.worst(dnl):.4f}")
-    print(f"sndr_db = {linearity.sndr_db(sine, SINE_CYCLES):.3f}")
+
+    # The noisy ramp and the sine serve the corners' nominal runs, where SNDR is judged.
+    if corner.mismatch:
+        print("# a mismatch sample: the noisy ramp and the sine run only in the corners' nominal runs")
+        return
+    ramp_inl, ramp_dnl, sndr = noisy_figures(corner, binary, params_path, parameters)
+    print(f"ramp_inl_lsb = {ramp_inl:.4f}")
+    print(f"ramp_dnl_lsb = {ramp_dnl:.4f}")
+    print(f"sndr_db = {sndr:.3f}")
 
 
 if __name__ == "__main__":

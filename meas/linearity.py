@@ -1,4 +1,4 @@
-"""Static linearity from a code-density ramp and SNDR from a coherent sine record."""
+"""Static linearity from a code-density ramp or from code transitions, and SNDR from a coherent sine record."""
 
 import math
 
@@ -57,6 +57,66 @@ def worst(values):
     if not present:
         raise LinearityError("no values")
     return max(present)
+
+
+# CODE TRANSITIONS
+
+def parse_transitions(lines):
+    """A dict {k: T(k)} from lines of "k T(k)", T in volts. Blank lines are skipped."""
+    found = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            code, level = int(fields[0]), float(fields[1])
+        except ValueError:
+            raise LinearityError(f"line {number} is not 'k T(k)': {line.strip()!r}") from None
+        if code in found:
+            raise LinearityError(f"transition {code} is given twice")
+        found[code] = level
+    return found
+
+
+def transition_dnl_inl(transitions, bits=10):
+    """DNL and INL of every inner code from its transitions, in LSB.
+
+    transitions is a dict {k: T(k)} for k = 1 .. 2^bits - 1, where T(k) is the lowest input
+    at which the code is k or more. The line runs through T(1) and the last transition
+    (endpoint fit), and its step is the mean code width. DNL[k] is the width of code k,
+    T(k+1) - T(k), against that step, less one. INL[k] is T(k) against the line, positive
+    when the transition lies at a higher input. Both lists are indexed by code, with None
+    at the two end codes, as in dnl_inl.
+    """
+    full = 2 ** bits
+    if not isinstance(transitions, dict):
+        raise LinearityError(f"transitions must be a dict of code to input, not {type(transitions).__name__}")
+    expected = set(range(1, full))
+    if set(transitions) != expected:
+        missing = sorted(expected - set(transitions))
+        extra = sorted(set(transitions) - expected, key=repr)
+        raise LinearityError(f"{len(transitions)} transitions for {full - 1} codes, "
+                             f"missing {missing[:5]}, not codes {extra[:5]}")
+    levels = [None] * full
+    for code in range(1, full):
+        level = transitions[code]
+        if isinstance(level, bool) or not isinstance(level, (int, float)) or not math.isfinite(level):
+            raise LinearityError(f"transition {code} is not a finite number: {level!r}")
+        levels[code] = float(level)
+        if code > 1 and level < levels[code - 1]:
+            raise LinearityError(f"transition {code} at {level!r} lies below transition {code - 1}")
+    step = (levels[full - 1] - levels[1]) / (full - 2)
+    if step <= 0:
+        raise LinearityError("the first and last transitions coincide")
+
+    dnl = [None] * full
+    inl = [None] * full
+    for code in range(1, full - 1):
+        dnl[code] = (levels[code + 1] - levels[code]) / step - 1
+        inl[code] = (levels[code] - levels[1]) / step - (code - 1)
+    return dnl, inl
 
 
 # COHERENT SINE

@@ -106,6 +106,116 @@ def test_garbled_or_short_ramps_fail():
         linearity.worst([None, None])
 
 
+# CODE TRANSITIONS
+
+def transitions(level=lambda code: code):
+    return {code: level(code) for code in range(1, 1024)}
+
+
+def test_ideal_transitions_are_flat():
+    dnl, inl = linearity.transition_dnl_inl(transitions(lambda code: 0.4 + (code - 0.25) / 1024))
+    assert dnl[0] is None and dnl[1023] is None and inl[0] is None and inl[1023] is None
+    assert all(value is not None for value in dnl[1:1023] + inl[1:1023])
+    assert linearity.worst(dnl) == pytest.approx(0, abs=1e-9)
+    assert linearity.worst(inl) == pytest.approx(0, abs=1e-9)
+
+
+def test_missing_code_from_transitions():
+    levels = transitions(lambda code: code if code != 301 else 300)
+    dnl, inl = linearity.transition_dnl_inl(levels)
+    assert dnl[300] == pytest.approx(-1)
+    assert dnl[301] == pytest.approx(1)
+    assert inl[301] == pytest.approx(-1)
+    assert inl[300] == pytest.approx(0)
+
+
+def test_one_transition_moved_up():
+    # T(500) 0.3 LSB high widens code 499 and narrows code 500.
+    levels = transitions(lambda code: code + (0.3 if code == 500 else 0))
+    dnl, inl = linearity.transition_dnl_inl(levels)
+    assert inl[500] == pytest.approx(0.3)
+    assert dnl[499] == pytest.approx(0.3)
+    assert dnl[500] == pytest.approx(-0.3)
+    assert inl[499] == pytest.approx(0) and inl[501] == pytest.approx(0)
+    assert dnl[498] == pytest.approx(0) and dnl[501] == pytest.approx(0)
+
+
+def test_gain_and_offset_leave_no_error():
+    for gain in (2.5, 0.997):
+        dnl, inl = linearity.transition_dnl_inl(transitions(lambda code: 7 + gain * code))
+        assert linearity.worst(inl) == pytest.approx(0, abs=1e-9)
+        assert linearity.worst(dnl) == pytest.approx(0, abs=1e-9)
+
+
+def test_bow_from_transitions():
+    last = 1023
+    for sign in (1, -1):
+        bow = lambda code: code + sign * 0.8 * 4 * (code - 1) * (last - code) / (last - 1) ** 2
+        dnl, inl = linearity.transition_dnl_inl(transitions(bow))
+        assert inl[512] == pytest.approx(sign * 0.8, abs=1e-3)
+        assert linearity.worst(inl) == pytest.approx(0.8, abs=1e-3)
+        assert dnl[2] == pytest.approx(bow(3) - bow(2) - 1, rel=1e-6)
+        assert dnl[2] * sign > 0 and dnl[1000] * sign < 0
+
+
+def test_worst_transition_in_either_order():
+    for first, second in ((0.3, -0.5), (-0.5, 0.3)):
+        moved = {200: first, 800: second}
+        dnl, inl = linearity.transition_dnl_inl(transitions(lambda code: code + moved.get(code, 0)))
+        assert linearity.worst(inl) == pytest.approx(0.5)
+        assert linearity.worst(dnl) == pytest.approx(0.5)
+
+
+def test_transitions_read_from_lines():
+    lines = [f"{code} {0.4 + code * 1e-3:.9f}\n" for code in range(1, 1024)] + ["\n"]
+    levels = linearity.parse_transitions(lines)
+    assert levels[1] == pytest.approx(0.401) and levels[1023] == pytest.approx(1.423)
+    dnl, inl = linearity.transition_dnl_inl(levels)
+    assert linearity.worst(dnl) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda levels: levels.pop(512),
+    lambda levels: levels.pop(1023),
+    lambda levels: levels.update({1024: 1024.0}),
+    lambda levels: levels.update({0: 0.0}),
+    lambda levels: levels.update({512: float("nan")}),
+    lambda levels: levels.update({1023: float("inf")}),
+    lambda levels: levels.update({512: None}),
+    lambda levels: levels.update({512: "512"}),
+    lambda levels: levels.update({512: True}),
+    lambda levels: levels.update({512: 510.0}),
+    lambda levels: levels.update({2: 0.5}),
+])
+def test_garbled_transitions_fail(garble):
+    levels = transitions()
+    garble(levels)
+    with pytest.raises(linearity.LinearityError):
+        linearity.transition_dnl_inl(levels)
+
+
+def test_wrong_container_or_flat_transfer_fails():
+    with pytest.raises(linearity.LinearityError):
+        linearity.transition_dnl_inl([float(code) for code in range(1, 1024)])
+    with pytest.raises(linearity.LinearityError):
+        linearity.transition_dnl_inl(transitions(lambda code: 0.9))
+    with pytest.raises(linearity.LinearityError):
+        linearity.transition_dnl_inl({})
+
+
+@pytest.mark.parametrize("lines", [
+    ["1 0.401", "2"],
+    ["1 0.401", "2 0.402 0.403"],
+    ["1 0.401", "two 0.402"],
+    ["1 0.401", "2 volts"],
+    ["1 0.401", "1.5 0.402"],
+    ["1 0.401", "1 0.402"],
+])
+def test_garbled_transition_lines_fail(lines):
+    with pytest.raises(linearity.LinearityError):
+        linearity.parse_transitions(lines)
+
+
 # COHERENT SINE
 
 def sine(count, cycles, amplitude, noise=0.0, harmonic=0.0, seed=1):
