@@ -158,12 +158,6 @@ alter vvin acmag=0
 alter rvo 1e12
 alter rhold 1e12
 
-* NOISE SAMPLED WITH THE INPUT
-* Across C1 while it samples VIN with the amplifier in its reset.
-noise v(X, @INPUT_PLATE@) vvin dec 10 1k 1g
-let total = onoise_total
-echo "sample_noise = $&total"
-
 * GAIN
 * Open loop from X to OUT at five levels of VO, the loop closed at DC through the inductor.
 foreach phase $sampling
@@ -193,5 +187,17 @@ alter vshift dc=0
 noise v(@SAMPLING_BOTTOM@, @SAMPLING_TOP@) vshift dec 10 1k 1g
 let total = onoise_total
 echo "residue_noise = $&total"
+
+* NOISE SAMPLED WITH THE INPUT
+* Across C1 while it samples VIN with the amplifier in its reset.
+foreach phase $odd
+  alter $phase dc=0
+end
+foreach phase $sampling
+  alter $phase dc=$&vdd_level
+end
+noise v(X, @INPUT_PLATE@) vvin dec 10 1k 1g
+let total = onoise_total
+echo "sample_noise = $&total"
 .endc
 .end
