@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding below came with a failing case worked by hand, and the plan was changed as stated. Rows 1 to 10 come from that review. Rows 11 to 23 come from the review of the first transistor-level version, which read its netlists, benches and waveforms, reran its CI and simulated held-out cases. Row 24 came from a second reading of the plan. Rows 25 to 29 came up while the model and the sequencer's power-down run were built. The runs named in the last column are the ones that must show the fix, and a run that belongs to a part not built yet is marked so and stands in the pending list.
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding below came with a failing case worked by hand, and the plan was changed as stated. Rows 1 to 10 come from that review. Rows 11 to 23 come from the review of the first transistor-level version, which read its netlists, benches and waveforms, reran its CI and simulated held-out cases. Row 24 came from a second reading of the plan. Rows 25 to 29 came up while the model and the sequencer's power-down run were built. Rows 30 to 36 come from the review of the drawn core, the model and the sequencer's flow. The runs named in the last column are the ones that must show the fix, and a run that belongs to a part not built yet is marked so and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,41 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - ``powerdown`` runs the sequencer on kit cells in a deck of its own beside the analog deck.
      - ``powerdown`` at ff_hot.
+   * - 30
+     - The model took one stage offset for each parity from one conversion with d1 = 0, while block runs gave -2.43, -1.94 and -1.82 mV for d1 = +1, 0 and -1, a 0.25 LSB step at codes 384 and 640. ``model_match`` converted at code centres, far from those steps.
+     - serious
+     - The model carries an offset for each DAC level and parity, P5 included, from a stage run of three planned conversions, and ``model_match`` converts 0.25 LSB either side of the transitions at 384 and 640, beside those at 192 and 832, near both ends and at the centre.
+     - ``model`` and ``model_match`` at every corner.
+   * - 31
+     - Static INL and DNL came from a ramp with the model's noise at 20 conversions a code, which adds about 0.2 LSB of counting noise to DNL.
+     - serious
+     - INL and DNL come from the noise-free model by a search for each code transition. The noisy ramp is printed beside them without a row.
+     - ``model`` over the 40 mismatch samples at tt and at each corner's nominal.
+   * - 32
+     - The sequencer bench checked only that the first code came within 15 clocks, so a sequencer without its wait (11 clocks) or with one synchroniser flop (13) passed.
+     - serious
+     - The bench checks the exact edge count from a release at either clock level to the first code and the exact length of SAMPLE. A one-flop synchroniser is planted as a logic fault.
+     - ``sequencer_tb`` and the planted fault ``sequencer_one_flop_sync``.
+   * - 33
+     - The whole CI took 66 minutes on 8 cores, about 300 CPU minutes, and a machine of this kind may have two cores with CI stopped at 120 minutes.
+     - serious
+     - The op-amp sink is drawn in four fingers per stacked device (135 extracted MOSFETs instead of 338), the model's threshold search is a bisection, ``model_match`` converts nine inputs, and the model's fault is judged at the three nominal runs.
+     - The whole CI, timed on a fresh clone on 8 and on 2 cores (README).
+   * - 34
+     - The README's set-up followed by its run command stopped at a missing ``build/gds/core.gds``.
+     - serious
+     - The set-up builds everything the benches need (``make all``), and ``make convert`` runs the conversion at tt and prints each input with its code.
+     - The README's commands on a fresh clone with an empty HOME.
+   * - 35
+     - Hold was judged at ff_100C_1v95, while ff_n40C_1v95 is faster for flops and clock buffers.
+     - minor
+     - The flow times both fast libraries and reports hold at each.
+     - ``sequencer_flow``.
+   * - 36
+     - The datasheet's 166 uV was the halved per-residue parameter, and the input sampling noise reused it.
+     - minor
+     - The sampling noise comes from its own ``.noise`` run of the sampling configuration, and each noise figure is stated for what it is.
+     - ``model`` at every corner.
 
 Results of the covering runs
 ----------------------------

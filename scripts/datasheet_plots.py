@@ -54,9 +54,9 @@ def save(fig, name):
 
 # INL AND DNL OF THE MODEL
 def model_linearity(run):
-    with open(os.path.join(run_folder(run, "model", "tt"), "model_ramp_codes.txt")) as handle:
-        codes = [int(line) for line in handle if line.strip()]
-    dnl, inl = linearity.dnl_inl(linearity.histogram(codes))
+    with open(os.path.join(run_folder(run, "model", "tt"), "model_transitions_codes.txt")) as handle:
+        transitions = linearity.parse_transitions(handle.read().splitlines())
+    dnl, inl = linearity.transition_dnl_inl(transitions)
     inner = range(1, len(dnl) - 1)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
     top.plot(list(inner), [inl[code] for code in inner], linewidth=0.6)

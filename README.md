@@ -28,7 +28,7 @@ Chacyra is a 10-bit single-ended cyclic (algorithmic) ADC hard macro for a SKY13
 | phasegen | `spice/phasegen.spice` | mode retiming flops, phase roles on long-channel delay lines, non-overlapping and bottom-plate phases, strobe, decision-gated DAC select (357 devices) |
 | top | `spice/chacyra.spice` | the analog top that joins the blocks |
 | sequencer | `rtl/sequencer.sv` | release synchroniser, frame counter, signed-digit sum, CODE, DONE, READY |
-| model | `model/chacyra_model.sv` | real-number model of the residue recursion with C1, C2, C3, Cp, A(VO), stage offsets and both thresholds |
+| model | `model/chacyra_model.sv` | real-number model of the residue recursion with the odd and even C1, C2, C3, Cp, A(VO), a stage offset for each DAC level and parity, both thresholds, and the noise sampled with the input and with each residue |
 | sequencer flow | `flow/` | the stock OpenROAD flow for sky130hd at the slow and fast corners, `make flow` |
 | sequencer on kit cells | `flow/sequencer_spice.py` | Yosys onto sky130_fd_sc_hd, written as SPICE for the power-down run, `make cells` |
 
@@ -88,23 +88,23 @@ The datasheet is `doc/datasheet.md`.
 
 ## Use
 
-Set-up on a fresh machine of this kind (Debian with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog and `signoff` installed):
+Set-up on a fresh machine of this kind (Debian with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Magic, netgen, KLayout's Python module and `signoff` installed). The second command builds the compiled sequencer, the sequencer on kit cells and the drawn core (`build/gds/core.gds`, never committed), which every bench needs:
 
 ```
 apt-get update && apt-get install -y make
-python3 -m pip install pytest && make rtl
+python3 -m pip install pytest && make all
 ```
 
-One conversion run at the typical corner, which prints the code of each of the eleven DC inputs:
+One conversion run at the typical corner, eleven DC inputs through the whole converter on the extracted core, printing each input (`input_NN_v`) with its code (`code_NN`), the endpoint error and the supply current (about 7 minutes on one core):
 
 ```
-signoff sim signoff/chacyra.toml adc_dc --corner tt --samples 0
+make convert
 ```
 
-The drawn core, written to `build/gds/core.gds` (GDS is never committed):
+The tests (the measurement code's pytest tests, the sequencer's flow, then the whole sign-off run of the core and of the converter):
 
 ```
-make layout
+make test
 ```
 
 The bring-up benches of single blocks at tt, and each block's shortest bench at the crossings of the supply, temperature and passive ranges (outside CI, results in `doc/crossings.md`):
@@ -114,10 +114,10 @@ make blocks
 make crossings
 ```
 
-The tests (the measurement code's pytest tests, then the whole sign-off run of the core and of the converter):
+The run time of every bench run of the last sign-off run, from its run folders:
 
 ```
-make test
+python3 scripts/run_times.py build/signoff/chacyra/spec
 ```
 
 ## Tools

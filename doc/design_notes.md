@@ -77,7 +77,7 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 
 - With the hand-written phase generator, `adc_dc` at ff_hot once gave code 792 for the input at the centre of code 604. The comparators had decided that conversion correctly: replayed in Icarus alone, with the same CLK, HI and LO edges, the sequencer gave 605. ngspice had logged "XSPICE time is behind vtime" at the falling edge that ended that conversion's P4. d_cosim cannot take back a time step, and when the sequencer answered later in a step than its output delay, the step was cut short, after which the sequencer no longer saw its inputs as they were. The cosimulation delay is now 1 ns, about the clock-to-output delay of the synthesized sequencer, so an answer passes without cutting the step. The same bench then read an endpoint error of 1 LSB at ff_hot, with no such message.
 - In the stock flow, read_slang gave the clock-gate instance a name of its own, so a techmap by module name matched nothing and the clock gate was built from a dlxtn_1 latch and an AND gate. `flow/clock_gate.tcl` gives the instance one cell type before the techmap, and the flow stops unless exactly one sky130_fd_sc_hd__dlclkp_1 results.
-- The sky130hd cells are slower cold at the low supply and faster hot at the high one (an inv_2 rises in 33.8 ps at ss_n40C_1v60 against 27.3 ps at ss_100C_1v60), so the flow's slow and fast corners are ss_n40C_1v60 and ff_100C_1v95.
+- The sky130hd cells are slower cold at the low supply and faster hot at the high one (an inv_2 rises in 33.8 ps at ss_n40C_1v60 against 27.3 ps at ss_100C_1v60), so the flow's slow and fast corners are ss_n40C_1v60 and ff_100C_1v95. Flops and clock buffers are about 5 % faster at ff_n40C_1v95 than at ff_100C_1v95, and hold read 0.1558 ns there against 0.1692 ns, so the flow now times both fast libraries and takes the worse.
 - Icarus reported "time reversal" at ss_cold when ngspice backed off 46 ps after Icarus had advanced at 1 ps precision. The cosimulation module runs at 100 ps precision.
 - d_cosim does not survive ngspice's reset, so a deck that reran the converter after alterparam lost its sequencer. Each bench is now one transient: `settle` runs the same conversion at 400 kHz and then at 40 kHz, and `startup` makes its three starts one after another.
 - The whole converter took 17 minutes of CPU for the eleven conversions of `adc_dc` at tt with the default sparse solver. KLU takes about a tenth off, and device bypass in `adc_dc` and `startup` about 40 % more. Bypass moved one of the eleven codes by 1 LSB at tt, so the benches that measure settling, gain and currents run without it.
@@ -120,3 +120,24 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - The planted fault that puts the upper comparator on the 7/8 tap was not counted as caught in the fresh-clone CI run of 2026-12-24 at 01:03: in 3 of its 40 samples the model bench stopped in the threshold search, so signoff saw errors instead of a failing row. At the 7/8 tap, about 1.26 V, the comparator decided both ways over a band of about 1 mV (sample 7: 0 0 1 0 1 0 1 1 in steps of 0.25 mV), which the search refused as a switch back, and in samples 27 and 30 the fine search, which began at the coarse bracket, found no switch at all. The search now takes the switching level as the level below which as many steps lie as the comparator decided low (the first switch when the decisions are monotonic), refuses only a band wider than 10 mV, and spans one and a half coarse steps either side of the coarse level. Run outside signoff on the folders of that CI run, with signoff's .spiceinit, the three faulted samples read INL 117 to 135 LSB, and unfaulted sample 33 gave the same figures as in CI (INL 0.5031 LSB).
 - The fresh-clone CI run of 2026-12-24 at 02:22 took 66 minutes (32 for the converter's benches, 32 for its planted faults). The stage run of the model bench now starts from the operating point, 2.5 us shorter, but Gear took that back. The 40 samples of the 7/8-tap fault ran two at a time, since signoff split the cores among the three planted faults of the converter, and `model_match` ran last on three cores for about 12 minutes.
 - The first run of the new `powerdown` command bench stopped at once: its check that every `$` path in `bench/sequencer_leakage.sp` had been written out also read the deck's comment lines, which name $ROOT and $PDK_ROOT. The check now skips comment lines.
+
+## CI on a two-core machine
+
+The fresh-clone CI run of 2026-12-24 at 02:22 took 66 minutes on 8 cores, about 300 CPU minutes. Its run folders were not kept, so the figures of that run below are the ones recorded with it in the pending list. The table of every bench run of a signoff run, from the first and last files written in each run folder, is printed by `python3 scripts/run_times.py build/signoff/chacyra/spec`; the table of the timed runs of this version is in the README.
+
+- We timed the model bench at tt alone (`signoff sim signoff/chacyra.toml model --corner tt`, 2026-12-24 08:00, 79 s): 4 s for the block AC deck, 14 s for the threshold search (two staircases of 33 and 49 strobes), 46 s for the stage run of 12.6 us of the whole analog top, 11.5 s for the noisy ramp in Icarus (21,760 conversions) and 2 s for the sine.
+- The stage run's cost is the phase generator. The same stage with the phase lines driven from sources took 0.56 s a microsecond against 3.5 s for the whole top. That deck was not kept, because its offsets moved by 2.5 mV with the 1 ns race between the comparators' precharge and the opening of the top plates: with the strobe falling 0.5, 1.5 and 2.5 ns after the edge the even offset at d = +1 read 3.13, 2.45 and 0.57 mV, against 3.56 mV with the real phase generator. The precharge kick of the comparator that is reset at an edge is partly sampled on the capacitor that leaves VO, so the offsets can only come from the real phase generator. This is the same coupling as the kickback in the pending list.
+- The op-amp sink was three stacked devices of 71 fingers each, 213 of the 338 MOSFETs of the extracted core. Four fingers per stacked device, and three for the output PMOS, leave 135 (`signoff extract signoff/core.toml core`). With the same total width of 142 um the sink ran 19 % high at tt (26.45 against 22.24 uA), 31 % at ss_cold and 9 % at ff_hot, because wide fingers lose the narrow-width shift that the 2 um unit diode in `bias` carries, and the converter drew 36.7 uA. The sink is trimmed to 119.52 um per stacked device (29.88 um fingers), which gives 22.24 uA at tt, 17.86 uA at ss_cold (+12 %) and 27.40 uA at ff_hot (-8 %), and 32.516 uA for the converter at tt. The extracted core reads 77.46, 77.69 and 74.11 dB and a worst phase margin of 68.9 deg (ff_hot, reset). At 29.85 um fingers the top source contacts came 0.135 um from the VBN via pad (met1 spacing 0.14), so the width has 0.01 um of margin there.
+- `adc_dc` at tt on one core took 485 s before the sink change and 382 s after it, with the same endpoint error of 0.5998 LSB. A stage transient of the model bench fell from 44.5 s to 30.6 s with the same change.
+- The threshold search is now a bisection inside one ngspice run (`bench/model_thresholds.sp`): twelve halvings of 80 mV around each measured tap, each a 490 ns transient with two strobes of which the second is read. It takes about 4 s and agrees with the staircases within 0.06 mV at tt.
+- `model_match` converts nine inputs at the transitions in 199.5 us of transient (278 s at tt) where it used to take the eleven of `adc_dc` (332 s on the same netlist).
+- The model's fault (the upper comparator on the 7/8 tap) is judged by `model_inl_nominal`, INL at each corner's nominal, so it reruns three model runs and not forty. In `signoff sim` of the patched copy it read 126.9 LSB at tt and 126.1 LSB at ss_cold.
+
+## Model, second version
+
+- Offsets for each DAC level and parity come from a stage run of three conversions, one for each first decision, each through P7. The first plan took inputs of 0.95, 0 and -0.95 of VREF, whose decisions all lie a quarter of VREF from the thresholds but repeat one level (+1 +1 +1 and so on). At tt it read the odd offsets as 4.46, 2.64 and 1.72 mV for d = +1, 0 and -1 and the model's DNL as 0.98 LSB. Natural conversions from inputs of 0.62 and 0.07 of VREF read 2.2 to 2.8 mV at every level, with residues under 0.55 VREF. The offset of a transfer depends on the residue as well as on the level, and at 0.9 VREF that term dominates. The bench now plans its three inputs from the measured thresholds so that the first decisions are +1, 0 and -1, P6 and P7 apply every level once with mixed histories, and no residue passes 0.55 VREF (inputs 0.5, -0.166 and -0.334 of VREF at tt, every decision at least 41 mV from a threshold). With the upper comparator on the 7/8 tap the same search returns 0.948, 0.1 and -0.948, so the faulted model still runs.
+- At tt (`signoff sim signoff/chacyra.toml model --corner tt --samples 2`, 2026-12-24) the offsets read -2.38, -2.23 and -2.06 mV in P5 for d1 = +1, 0 and -1, 3.44, 2.98 and 2.68 mV in the odd transfers and 3.38, 2.93 and 2.63 mV in the even ones. The C1 of the odd and even transfers read 1012.1 and 1013.4 fF against 1014.1 fF for C2 and C3.
+- INL and DNL come from the noise-free model by a search for each code transition (about 2,600 conversions at 0.005 LSB resolution, 2 s), which agreed with a noise-free ramp of 64 conversions a code within 1/64 LSB. At tt the noise-free model reads INL 0.278 and DNL 0.390 LSB, and the noisy ramp of 20 conversions a code 0.548 and 0.597 LSB.
+- The model's noise is now two figures. The noise sampled with the input is a `.noise` run across C1 in the sampling configuration (250 uV at tt, 157 uV at ss_cold), added once a conversion. The noise of each residue is a `.noise` run across the capacitor that samples VO (340 uV at tt), of which half is added to each new residue, since the model's residue noise is doubled by the next transfer while the charge sampled on that capacitor reaches the next residue once. Both integrate from 1 kHz to 1 GHz. SNDR fell from 59.8 to 58.6 dB at tt and from 58.8 to 57.7 dB at ff_hot, where the input sampling noise used to reuse the halved residue figure (166 uV). The stretch row is listed as pending.
+- In the mismatch samples the noisy ramp and the sine are not run, since SNDR is judged at the corners' nominal runs only. A mismatch sample took 84 to 88 s and a nominal run 108 to 113 s on a loaded machine, of which the stage run is about 45 s.
+- With the sampling noise run placed ahead of the gain runs, the gain point at 1.15 V found a false operating point at ss_cold (VO at 0.44 V), which the bench refused. The gain runs come first again, as in the first deck.
