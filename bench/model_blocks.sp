@@ -62,6 +62,9 @@ rvo vo_src VO 1e12
 vvo vo_src 0 dc {vcm} ac 0
 
 .csparam vdd_level = {vdd}
+* X sits within millivolts of VCM in every configuration. Without a guess there, the operating
+* points of the gain runs at ss_cold fell on VO near 0.44 V for some levels.
+.nodeset v(X)={vcm}
 .csparam vcm_level = {vcm}
 
 .control
