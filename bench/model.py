@@ -1,5 +1,6 @@
 """Model parameters from block runs at one corner and sample, then INL, DNL and SNDR of the model."""
 
+import itertools
 import math
 import os
 import re
@@ -169,7 +170,8 @@ FIRST_EDGES = [2.5e-6, 10e-6, 17.5e-6]           # P4 of each conversion in benc
 DECISION_MARGIN = 10e-3                          # overdrive beyond which a decision must follow the residue, V
 OFFSET_SPREAD = 3e-3                             # largest offset of one parity from the parity's mean, V
 PLAN_STEP = 0.002                                # input grid of the stage plan, of VREF
-PLAN_RESIDUES = (0.55, 0.7, 0.95)                # largest residue a plan may reach, of VREF, tried in turn
+PLAN_RESIDUES = (0.5, 0.55, 0.6, 0.7, 0.8, 0.95)  # largest residue a plan may reach, of VREF, tried in turn
+PLAN_MARGIN = 0.03                               # least distance of a planned decision from a threshold, of VREF
 
 
 def decisions(start, upper, lower, count=3):
@@ -187,14 +189,17 @@ def plan_inputs(upper, lower):
     """Inputs of the three stage conversions, of VREF from VCM, for thresholds upper and lower.
 
     The first decisions of the three are +1, 0 and -1, and P6 (even) and P7 (odd) apply every
-    level once between them, so each offset is taken with a mixed history. Of the plans that
-    keep every residue within the smallest bound that allows one, the one whose decisions lie
-    farthest from both thresholds is taken.
+    level once between them, so each offset is taken with a mixed history. The residues are
+    kept as small as a plan allows, because the offset of a transfer also grows with its
+    residue: the first bound whose best plan keeps every decision PLAN_MARGIN from both
+    thresholds is taken, or else the plan with the widest margin of any bound.
     """
     if not -1 < lower < upper < 1:
         raise BenchError(f"thresholds at {upper:.3f} and {lower:.3f} of VREF leave no plan")
+    widest = None
     for bound in PLAN_RESIDUES:
-        classes = {1: [], 0: [], -1: []}
+        # the best input of each first decision for each pair of later decisions
+        best = {}
         steps = int(round(bound / PLAN_STEP))
         for index in range(-steps, steps + 1):
             start = index * PLAN_STEP
@@ -202,24 +207,23 @@ def plan_inputs(upper, lower):
             if max(abs(value) for value in residues) > bound:
                 continue
             margin = min(min(abs(value - upper), abs(value - lower)) for value in residues)
-            classes[digits[0]].append((margin, start, digits))
-        for found in classes.values():
-            found.sort(reverse=True)
-        best = None
-        for high in classes[1][:60]:
-            for middle in classes[0][:60]:
-                for low in classes[-1][:60]:
-                    margin = min(high[0], middle[0], low[0])
-                    if best and margin <= best[0]:
-                        continue
-                    chosen = (high, middle, low)
-                    if all({plan[2][phase] for plan in chosen} == {1, 0, -1} for phase in (1, 2)):
-                        best = (margin, [plan[1] for plan in chosen])
-        if best:
-            return best[1], best[0]
+            key = tuple(digits)
+            if key not in best or margin > best[key][0]:
+                best[key] = (margin, start)
+        chosen = None
+        for high, middle, low in itertools.product(*[[key for key in best if key[0] == first] for first in (1, 0, -1)]):
+            if {high[1], middle[1], low[1]} != {1, 0, -1} or {high[2], middle[2], low[2]} != {1, 0, -1}:
+                continue
+            margin = min(best[key][0] for key in (high, middle, low))
+            if chosen is None or margin > chosen[0]:
+                chosen = (margin, [best[key][1] for key in (high, middle, low)])
+        if chosen and chosen[0] >= PLAN_MARGIN:
+            return chosen[1], chosen[0]
+        if chosen and (widest is None or chosen[0] > widest[0]):
+            widest = chosen
+    if widest:
+        return widest[1], widest[0]
     raise BenchError(f"no stage plan for thresholds at {upper:.3f} and {lower:.3f} of VREF")
-
-
 
 
 class ChargeBalance:
