@@ -1,6 +1,8 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+# options of both sign-off runs, for example SIGNOFF_FLAGS="-j 2" on a two-core machine
+SIGNOFF_FLAGS ?=
 
 .PHONY: all rtl cells layout flow convert blocks crossings test clean
 
@@ -62,8 +64,8 @@ crossings: all
 # TESTS
 test: all flow
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/core.toml
-	signoff run signoff/chacyra.toml
+	signoff run $(SIGNOFF_FLAGS) signoff/core.toml
+	signoff run $(SIGNOFF_FLAGS) signoff/chacyra.toml
 
 clean:
 	rm -rf build
