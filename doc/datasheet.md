@@ -65,47 +65,54 @@ READY    ____________________________________________________________|~~~~~~~~~~
 
 ## Electrical characteristics
 
-Every figure below comes from the fresh-clone CI run of 2026-12-24 at 02:22 (`.ci/run`, which ends in `signoff run signoff/chacyra.toml`; spec/values.csv and the run logs of each bench). The tt column is the typical value and the ss_cold and ff_hot columns are the extremes of process, supply and temperature: ss at 1.62 V and -40 C with high R and C, ff at 1.98 V and 85 C with low R and C. The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every transistor bench, and the bias, power-down, ladder, comparator and phase-generator blocks are schematics with junction areas and estimated wire loads. A figure without a limit was printed by the bench and is not judged.
+Every figure below comes from the fresh-clone CI run of 2026-12-24 at 14:10 (`.ci/run`, which ends in `signoff run signoff/chacyra.toml`; spec/values.csv and the run logs of each bench). The tt column is the typical value and the ss_cold and ff_hot columns are the extremes of process, supply and temperature: ss at 1.62 V and -40 C with high R and C, ff at 1.98 V and 85 C with low R and C. The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every transistor bench, and the bias, power-down, ladder, comparator and phase-generator blocks are schematics with junction areas and estimated wire loads. A figure without a limit was printed by the bench and is not judged.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|
-| Op-amp DC gain |  | 77.19 | 77.56 | 74.17 | at least 72 | dB | extracted core |
-| Loop phase margin, lower of reset and amplifying |  | 76.30 | 87.70 | 68.36 | at least 60 | deg | extracted core |
-| Residue error 1.0 us after each phase edge |  | 0.2303 | 0.335 | 0.1104 | at most 0.5 | LSB | extracted core |
-| Residue error at ff_hot, 1.62 V | VDDA 1.62 V | | | 0.2053 | at most 0.5 | LSB | extracted core |
-| Endpoint-fit error, 11 DC inputs |  | 0.60 | 0.60 | 1.00 | at most 2 | LSB | extracted core, schematic blocks |
-| Endpoint-fit error with mismatch | worst of 5 seeds at tt | 1.00 | | | at most 2 | LSB | extracted core, schematic blocks |
-| Analog supply current while converting |  | 32.51 | 23.13 | 44.70 | at most 60 at tt | uA | extracted core, schematic blocks |
-| Analog power-down current |  | | | 45.23 | at most 1000 | nA | extracted core, schematic blocks |
-| Analog power-down current, tt at 85 C | 85 C | 11.17 | | | at most 100 (stretch) | nA | extracted core, schematic blocks |
+| Op-amp DC gain |  | 77.46 | 77.69 | 74.11 | at least 72 | dB | extracted core |
+| Loop phase margin, lower of reset and amplifying |  | 77.79 | 89.92 | 68.92 | at least 60 | deg | extracted core |
+| Residue error 1.0 us after each phase edge |  | 0.133 | 0.2121 | 0.0579 | at most 0.5 | LSB | extracted core |
+| Residue error at ff_hot, 1.62 V | VDDA 1.62 V | | | 0.1181 | at most 0.5 | LSB | extracted core |
+| Endpoint-fit error, 11 DC inputs |  | 0.60 | 0.60 | 0.00 | at most 2 | LSB | extracted core, schematic blocks |
+| Endpoint-fit error with mismatch | worst of 5 seeds at tt | 0.80 | | | at most 2 | LSB | extracted core, schematic blocks |
+| Analog supply current while converting |  | 32.52 | 25.04 | 42.32 | at most 60 at tt | uA | extracted core, schematic blocks |
+| Analog power-down current |  | | | 41.17 | at most 1000 | nA | extracted core, schematic blocks |
+| Analog power-down current, tt at 85 C | 85 C | 10.48 | | | at most 100 (stretch) | nA | extracted core, schematic blocks |
 | Sequencer power-down current, clock running into the closed clock gate | tt at 85 C in the tt column | 6.76 | | 31.74 | reported | nA | synthesized sequencer on kit cells |
 | Sequencer leakage with the clock held low | same | 3.66 | | 24.30 | | nA | same |
 | Release to first valid code |  | 34.98 | 34.98 | 34.98 | at most 40 | us | extracted core, schematic blocks |
-| First code against the settled code |  | 0 | 0 | 0 | at most 1 | LSB | extracted core, schematic blocks |
-| Bias settling after release or supply ramp |  | 1.511 | 1.824 | 1.390 | at most 5 | us | schematic |
+| First code against the settled code |  | 0 | 0 | 1 | at most 1 | LSB | extracted core, schematic blocks |
+| Bias settling after release or supply ramp |  | 1.384 | 1.820 | 1.247 | at most 5 | us | schematic |
 
-The model takes its parameters at each corner and sample from block runs of the same CI run (capacitors from the extracted core, the op-amp's gain at five output levels, the summing-node capacitance, the stage offsets from a transistor conversion, and both thresholds from the ladder and comparators), and runs the real sequencer RTL in Icarus. The INL and DNL come from a code-density ramp of 20 conversions a code.
+The model takes its parameters at each corner and sample from block runs of the same CI run (the odd and even C1, C2 and C3 from the extracted core, the op-amp's gain at five output levels, the summing-node capacitance, a stage offset for each DAC level in P5 and in the odd and even transfers from a transistor run of three planned conversions of the whole analog top, both thresholds from the ladder and comparators, and two noise figures from `.noise`), and runs the real sequencer RTL in Icarus. The INL and DNL come from the noise-free model, by a search for each of the 1023 code transitions; the noisy ramp of 20 conversions a code is printed beside them and judged by no row.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|
-| INL, worst over 40 mismatch samples | tt | 0.503 | | | at most 1 | LSB | model |
-| INL, nominal |  | 0.372 | 0.286 | 0.546 | | LSB | model |
-| DNL, worst over 40 mismatch samples | tt | 0.452 | | | at most 0.75 | LSB | model |
-| DNL, nominal |  | 0.402 | 0.297 | 0.396 | | LSB | model |
-| SNDR, near-full-scale sine, noise estimated from .noise |  | 59.77 | 60.77 | 58.80 | at least 58 (stretch) | dB | model |
-| Model codes against transistor codes, 11 DC inputs | worst difference | 1 | 1 | 1 | at most 1 | LSB | model and extracted core |
-| Sequencer bench: failed checks, checks, unknown outputs after reset | | 0, 74178, 0 | | | 0, at least 1000, 0 | | RTL in Icarus |
-| Worst setup slack, slow and fast corners, 5 % derate | | 17.98 | | | at least 0 | ns | stock OpenROAD flow, sky130hd |
-| Worst hold slack, same | | 0.169 | | | at least 0 | ns | same |
+| INL, worst over 40 mismatch samples, noise-free | tt | 0.395 | | | at most 1 | LSB | model |
+| INL, nominal, noise-free |  | 0.278 | 0.399 | 0.297 | at most 1 | LSB | model |
+| DNL, worst over 40 mismatch samples, noise-free | tt | 0.512 | | | at most 0.75 | LSB | model |
+| DNL, nominal, noise-free |  | 0.390 | 0.489 | 0.376 | | LSB | model |
+| INL and DNL of the noisy ramp, 20 conversions a code, nominal |  | 0.548, 0.597 | 0.531, 0.547 | 0.497, 0.447 | | LSB | model |
+| SNDR, near-full-scale sine, noise estimated from .noise |  | 58.57 | 59.51 | 57.73 | at least 58 (stretch) | dB | model |
+| Noise sampled with the input, rms across C1 in the sampling configuration |  | 244 | 157 | 302 | | uV | `.noise` of the stage |
+| Noise of each residue, rms across the capacitor that samples VO |  | 336 | 226 | 406 | | uV | `.noise` of the stage |
+| Stage offset in P5 for d1 = +1, 0, -1 |  | -2.38, -2.23, -2.06 | -0.95, -0.77, -0.53 | -4.28, -4.14, -3.98 | | mV | stage run, extracted core |
+| Stage offset in the odd transfers for d = +1, 0, -1 |  | 3.44, 2.98, 2.68 | 1.38, 0.82, 0.75 | 6.11, 5.42, 5.03 | | mV | same |
+| Stage offset in the even transfers for d = +1, 0, -1 |  | 3.38, 2.93, 2.63 | 1.34, 0.74, 0.62 | 6.20, 5.55, 4.99 | | mV | same |
+| C1 in the odd and even transfers, against C2 |  | 1012.1, 1013.4; 1014.2 | 1145.2, 1146.5; 1148.2 | 887.9, 889.2; 889.1 | | fF | extracted core |
+| Model codes against transistor codes, 9 DC inputs at transitions and centres | worst difference | 1 | 1 | 1 | at most 1 | LSB | model and extracted core |
+| Sequencer bench: failed checks, checks, unknown outputs after reset | | 0, 74218, 0 | | | 0, at least 1000, 0 | | RTL in Icarus |
+| Worst setup slack, slow and fast corners, 5 % derate | | 17.99 | | | at least 0 | ns | stock OpenROAD flow, sky130hd |
+| Worst hold slack, same (at ff_n40C_1v95) | | 0.156 | | | at least 0 | ns | same |
 | Routing, DRC and antenna violations | | 0 | | | 0 | | same |
 
-ngspice has no periodic noise analysis, so the model's noise is an estimate from a `.noise` run of the stage (166 uV rms on the sampling capacitor at tt).
+ngspice has no periodic noise analysis, so the model's two noise figures are estimates from `.noise` runs of the stage, integrated from 1 kHz to 1 GHz. The noise sampled with the input is added once a conversion. Of the noise of each residue, half is added to each new residue, since the model's residue noise is doubled by the next transfer while the charge sampled on that capacitor reaches the next residue once; so 168 uV at tt is the model's parameter, not a noise figure of the circuit.
 
 ## Curves
 
 The curves are drawn by `scripts/datasheet_plots.py` from the run folders of the same CI run.
 
-INL and DNL against code from the model at tt (nominal), from a code-density ramp through the real sequencer RTL. What is left of the steps near codes 384 and 640, at the first decision's thresholds, comes mostly from the 2.1 fF between the holding capacitor's bottom plate and X.
+INL and DNL against code from the noise-free model at tt (nominal), from its code transitions through the real sequencer RTL. What is left of the steps near codes 384 and 640, at the first decision's thresholds, comes mostly from the 2.1 fF between the holding capacitor's bottom plate and X.
 
 ![INL and DNL of the model](datasheet_linearity.png)
 

@@ -123,7 +123,23 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 
 ## CI on a two-core machine
 
-The fresh-clone CI run of 2026-12-24 at 02:22 took 66 minutes on 8 cores, about 300 CPU minutes. Its run folders were not kept, so the figures of that run below are the ones recorded with it in the pending list. The table of every bench run of a signoff run, from the first and last files written in each run folder, is printed by `python3 scripts/run_times.py build/signoff/chacyra/spec`; the table of the timed runs of this version is in the README.
+The fresh-clone CI run of 2026-12-24 at 02:22 took 66 minutes on 8 cores, about 300 CPU minutes. Its run folders were not kept, so the figures of that run below are the ones recorded with it in the pending list. The table of every bench run of a signoff run, from the first and last files written in each run folder, is printed by `python3 scripts/run_times.py build/signoff/chacyra/spec`. The table below is that of the fresh-clone CI run of this version on 8 cores (2026-12-24 at 14:10), in seconds from the first to the last file written in each run folder, with eight runs sharing the machine; the timed runs of the whole CI are in the README.
+
+| Bench | Seconds of each run | Runs | CPU minutes |
+|---|---|---|---|
+| adc_dc | tt 335, ss_cold 351, ff_hot 324; tt samples 1 to 5: 321 320 345 325 330 | 8 | 44.2 |
+| bias | tt 2, ss_cold 2, ff_hot 2 | 3 | 0.1 |
+| model | tt 65, ss_cold 74, ff_hot 64; tt samples 1 to 40: 59 54 54 58 55 60 60 62 60 61 68 56 56 60 58 65 66 69 58 56 64 63 63 67 53 55 53 54 52 51 53 53 56 55 52 51 52 53 51 50 | 43 | 41.6 |
+| model_match | tt 347, ss_cold 342, ff_hot 343 | 3 | 17.2 |
+| opamp_ac | tt 3, ss_cold 7, ff_hot 2 | 3 | 0.2 |
+| powerdown | ff_hot 72, tt at 85 C 77 | 2 | 2.5 |
+| sequencer_flow | tt 0 (reads the flow's reports) | 1 | 0.0 |
+| sequencer_tb | tt 1 | 1 | 0.0 |
+| settle | tt 70, ss_cold 73, ff_hot 74, ff_hot at 1.62 V 82 | 4 | 5.0 |
+| startup | tt 212, ss_cold 228, ff_hot 243 | 3 | 11.4 |
+| all | | 71 | 122.2 |
+
+The planted faults of the same run took 4.7 CPU minutes (the model's three nominal runs 3.4, the power-down run 1.3, the two sequencer runs under a second each), and the faults check 132 s of wall time. Of a `model_match` run, the transistor conversion took 294 s at tt and the model's own parameter runs and conversions the rest, where the `adc_dc` run at tt took 335 s.
 
 - We timed the model bench at tt alone (`signoff sim signoff/chacyra.toml model --corner tt`, 2026-12-24 08:00, 79 s): 4 s for the block AC deck, 14 s for the threshold search (two staircases of 33 and 49 strobes), 46 s for the stage run of 12.6 us of the whole analog top, 11.5 s for the noisy ramp in Icarus (21,760 conversions) and 2 s for the sine.
 - The stage run's cost is the phase generator. The same stage with the phase lines driven from sources took 0.56 s a microsecond against 3.5 s for the whole top. That deck was not kept, because its offsets moved by 2.5 mV with the 1 ns race between the comparators' precharge and the opening of the top plates: with the strobe falling 0.5, 1.5 and 2.5 ns after the edge the even offset at d = +1 read 3.13, 2.45 and 0.57 mV, against 3.56 mV with the real phase generator. The precharge kick of the comparator that is reset at an edge is partly sampled on the capacitor that leaves VO, so the offsets can only come from the real phase generator. This is the same coupling as the kickback in the pending list.
@@ -132,10 +148,14 @@ The fresh-clone CI run of 2026-12-24 at 02:22 took 66 minutes on 8 cores, about 
 - The threshold search is now a bisection inside one ngspice run (`bench/model_thresholds.sp`): twelve halvings of 80 mV around each measured tap, each a 490 ns transient with two strobes of which the second is read. It takes about 4 s and agrees with the staircases within 0.06 mV at tt.
 - `model_match` converts nine inputs at the transitions in 199.5 us of transient (278 s at tt) where it used to take the eleven of `adc_dc` (332 s on the same netlist).
 - The model's fault (the upper comparator on the 7/8 tap) is judged by `model_inl_nominal`, INL at each corner's nominal, so it reruns three model runs and not forty. In `signoff sim` of the patched copy it read 126.9 LSB at tt and 126.1 LSB at ss_cold.
+- Figures that moved between the CI run of 02:22 and that of 14:10 (2026-12-24) by more than their noise all moved with the op-amp sink's redraw. We ran `settle`, `bias` and `powerdown` at the commit before the redraw and at the redraw itself (`signoff sim`, 2026-12-24, in worktrees of those commits): `settle` read 0.335 and 0.212 LSB at ss_cold, 0.110 and 0.058 LSB at ff_hot, and 0.205 and 0.118 LSB at ff_hot with 1.62 V; `bias` 1.511 and 1.384 us at tt and 1.390 and 1.247 us at ff_hot; `powerdown` 45.23 and 41.17 nA at ff_hot. The trimmed sink carries 12 % more current at ss_cold than the 71-finger one, which speeds the slewing of every transfer, and has 16 % less gate area on VBN (119.5 against 142 um a device), which the bias settles faster into; its smaller width leaks less in power-down. The converter's supply current moved with the sink's current: 25.04 uA at ss_cold (23.13 before) and 42.32 uA at ff_hot (44.70 before). The phase margin in reset rose from 76.3 to 77.8 deg at tt and from 87.7 to 89.9 deg at ss_cold with the output device in three fingers.
+- Three figures moved by one code, within the quantisation of a single conversion: `adc_dc` at ff_hot reads an endpoint error of 0 LSB (1 before) and the worst of its mismatch samples 0.80 LSB (1.00 before), and the supply-ramp start of `startup` at ff_hot reads its first code 1 LSB from the settled code (0 before), with the first sample 0.026 LSB from the settled one across a code edge. The model's INL and DNL rows changed method (noise-free transitions in place of the noisy ramp) and are compared in Model, second version.
+- One model run was aimed at 20 s on one thread and was not brought there: it takes 50 to 74 s with eight runs sharing the machine (table above), of which the stage run of the whole analog top is about 43 s. The stage run needs the real phase generator (second item of this list), and three conversions through P7 take 22.5 us of transient. The CI budget is met without it (README, Results).
 
 ## Model, second version
 
 - Offsets for each DAC level and parity come from a stage run of three conversions, one for each first decision, each through P7. The first plan took inputs of 0.95, 0 and -0.95 of VREF, whose decisions all lie a quarter of VREF from the thresholds but repeat one level (+1 +1 +1 and so on). At tt it read the odd offsets as 4.46, 2.64 and 1.72 mV for d = +1, 0 and -1 and the model's DNL as 0.98 LSB. Natural conversions from inputs of 0.62 and 0.07 of VREF read 2.2 to 2.8 mV at every level, with residues under 0.55 VREF. The offset of a transfer depends on the residue as well as on the level, and at 0.9 VREF that term dominates. The bench now plans its three inputs from the measured thresholds so that the first decisions are +1, 0 and -1, P6 and P7 apply every level once with mixed histories, and no residue passes 0.55 VREF (inputs 0.5, -0.166 and -0.334 of VREF at tt, every decision at least 41 mV from a threshold). With the upper comparator on the 7/8 tap the same search returns 0.948, 0.1 and -0.948, so the faulted model still runs.
+- In the first fresh-clone CI run of this version (2026-12-24, 8 cores) two of the 40 tt samples (6 and 9) read DNL up to 1.008 LSB. Their thresholds had moved enough that no plan kept every decision 40 mV from them within 0.55 VREF, and the search fell back to the 0.95 VREF plan, whose large residues add their own offset. The plan now takes the smallest bound of 0.5, 0.55, 0.6, 0.7, 0.8 and 0.95 VREF whose best plan keeps every decision at least 0.03 VREF from both thresholds, grouping the inputs by their three decisions so that the search is exact. In `signoff sim signoff/chacyra.toml model --corner tt --samples 12` (2026-12-24) every sample planned within 0.5 VREF with margins of 0.060 to 0.097 VREF, and sample 6 read DNL 0.390 LSB. The nominal tt plan is unchanged (0.5, -0.166 and -0.334 of VREF); the faulted model plans 0.916, 0.236 and -0.948.
 - At tt (`signoff sim signoff/chacyra.toml model --corner tt --samples 2`, 2026-12-24) the offsets read -2.38, -2.23 and -2.06 mV in P5 for d1 = +1, 0 and -1, 3.44, 2.98 and 2.68 mV in the odd transfers and 3.38, 2.93 and 2.63 mV in the even ones. The C1 of the odd and even transfers read 1012.1 and 1013.4 fF against 1014.1 fF for C2 and C3.
 - INL and DNL come from the noise-free model by a search for each code transition (about 2,600 conversions at 0.005 LSB resolution, 2 s), which agreed with a noise-free ramp of 64 conversions a code within 1/64 LSB. At tt the noise-free model reads INL 0.278 and DNL 0.390 LSB, and the noisy ramp of 20 conversions a code 0.548 and 0.597 LSB.
 - The model's noise is now two figures. The noise sampled with the input is a `.noise` run across C1 in the sampling configuration (250 uV at tt, 157 uV at ss_cold), added once a conversion. The noise of each residue is a `.noise` run across the capacitor that samples VO (340 uV at tt), of which half is added to each new residue, since the model's residue noise is doubled by the next transfer while the charge sampled on that capacitor reaches the next residue once. Both integrate from 1 kHz to 1 GHz. SNDR fell from 59.8 to 58.6 dB at tt and from 58.8 to 57.7 dB at ff_hot, where the input sampling noise used to reuse the halved residue figure (166 uV). The stretch row is listed as pending.
