@@ -218,7 +218,7 @@ The figures below come from the fresh-clone CI run of 2026-12-24 at 14:10 (8 cor
 - Finding 30: every ``model`` run took a stage offset for each DAC level and parity from its three planned conversions, with decisions 0.060 to 0.097 VREF from both thresholds; at tt the offsets read -2.38, -2.23 and -2.06 mV in P5 for d1 = +1, 0 and -1, 3.44, 2.98 and 2.68 mV in the odd transfers and 3.38, 2.93 and 2.63 mV in the even ones, and the C1 of the odd and even transfers 1012.1 and 1013.4 fF. ``model_match`` reads a worst difference of 1 LSB at its nine inputs at every corner; at tt both the transistor and the model codes for 383.5 and 384.0 LSB are 384.
 - Finding 31: the noise-free INL and DNL of ``model`` read 0.278 and 0.390 LSB at tt, 0.399 and 0.489 LSB at ss_cold and 0.297 and 0.376 LSB at ff_hot, with the noisy ramp printed beside them (0.548 and 0.597 LSB at tt). Over the 40 samples the worst are 0.395 and 0.512 LSB (sample 15).
 - Finding 32: ``sequencer_tb`` passes with 0 failed checks of 74218, and the planted one-flop synchroniser fails it with 117 failed checks.
-- Finding 33: the whole ``.ci/run`` took 22.5 minutes on 8 cores; the converter's benches took 122 CPU minutes (README, Results, with the two-core run).
+- Finding 33: the whole ``.ci/run`` took 22.5 minutes on 8 cores, within 30, and 87.0 minutes on 2 cores in the run of 2026-12-24 at 14:42, not within 75; the converter's benches took 122 and 158 CPU minutes for the same runs, the machine running about 30 % slower in the second (README, Results). The two-core budget is not met and stands in the pending list as ``ci_time``.
 - Finding 34: the README's set-up and ``make convert`` were run in a fresh clone with an empty HOME (README, Use; design notes, CI on a two-core machine).
 - Finding 35: ``sequencer_flow`` reads a worst hold slack of 0.156 ns, at ff_n40C_1v95, and a worst setup slack of 17.99 ns.
 - Finding 36: ``model`` reads 244 uV of noise sampled with the input and 336 uV on each residue's sampling capacitor at tt (157 and 226 uV at ss_cold, 302 and 406 uV at ff_hot), and the datasheet states both, with the halved residue figure named as the model's parameter.
