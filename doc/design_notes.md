@@ -49,7 +49,7 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - Contacts on 3.375 um fingers came out off the 5 nm grid. Contact arrays are snapped to it.
 - Lone met3 and met4 via pads were under 0.24 um2 (m3.6, m4.4a). Pads are grown where a via stack ends on its own.
 - Full met4 top plates under the met5 bars coupled 2.85 fF at each bar crossing, and X carried 124.5 fF of wiring. Each unit's met4 is now a 2 um band under its own bar, and X carries 72.4 fF of extracted wiring (20.8 fF to VSSA, 14.6 fF to B1, 13.6 fF to T2, 10.5 fF to T3), besides the device capacitance of the op-amp input and the three X-side switches.
-- The extracted core gives 77.19 dB of gain at tt against 78.52 dB for the schematic core. We have not traced the 1.3 dB.
+- The extracted core gives 77.19 dB of gain at tt against 78.52 dB for the schematic core. The 1.3 dB has not been traced.
 
 ## Comparator and ladder
 
@@ -141,14 +141,14 @@ The fresh-clone CI run of 2026-12-24 at 02:22 took 66 minutes on 8 cores, about 
 
 The planted faults of the same run took 4.7 CPU minutes (the model's three nominal runs 3.4, the power-down run 1.3, the two sequencer runs under a second each), and the faults check 132 s of wall time. Of a `model_match` run, the transistor conversion took 294 s at tt and the model's own parameter runs and conversions the rest, where the `adc_dc` run at tt took 335 s.
 
-- We timed the model bench at tt alone (`signoff sim signoff/chacyra.toml model --corner tt`, 2026-12-24 08:00, 79 s): 4 s for the block AC deck, 14 s for the threshold search (two staircases of 33 and 49 strobes), 46 s for the stage run of 12.6 us of the whole analog top, 11.5 s for the noisy ramp in Icarus (21,760 conversions) and 2 s for the sine.
+- The model bench was timed at tt alone (`signoff sim signoff/chacyra.toml model --corner tt`, 2026-12-24 08:00, 79 s): 4 s for the block AC deck, 14 s for the threshold search (two staircases of 33 and 49 strobes), 46 s for the stage run of 12.6 us of the whole analog top, 11.5 s for the noisy ramp in Icarus (21,760 conversions) and 2 s for the sine.
 - The stage run's cost is the phase generator. The same stage with the phase lines driven from sources took 0.56 s a microsecond against 3.5 s for the whole top. That deck was not kept, because its offsets moved by 2.5 mV with the 1 ns race between the comparators' precharge and the opening of the top plates: with the strobe falling 0.5, 1.5 and 2.5 ns after the edge the even offset at d = +1 read 3.13, 2.45 and 0.57 mV, against 3.56 mV with the real phase generator. The precharge kick of the comparator that is reset at an edge is partly sampled on the capacitor that leaves VO, so the offsets can only come from the real phase generator. This is the same coupling as the kickback in the pending list.
 - The op-amp sink was three stacked devices of 71 fingers each, 213 of the 338 MOSFETs of the extracted core. Four fingers per stacked device, and three for the output PMOS, leave 135 (`signoff extract signoff/core.toml core`). With the same total width of 142 um the sink ran 19 % high at tt (26.45 against 22.24 uA), 31 % at ss_cold and 9 % at ff_hot, because wide fingers lose the narrow-width shift that the 2 um unit diode in `bias` carries, and the converter drew 36.7 uA. The sink is trimmed to 119.52 um per stacked device (29.88 um fingers), which gives 22.24 uA at tt, 17.86 uA at ss_cold (+12 %) and 27.40 uA at ff_hot (-8 %), and 32.516 uA for the converter at tt. The extracted core reads 77.46, 77.69 and 74.11 dB and a worst phase margin of 68.9 deg (ff_hot, reset). At 29.85 um fingers the top source contacts came 0.135 um from the VBN via pad (met1 spacing 0.14), so the width has 0.01 um of margin there.
 - `adc_dc` at tt on one core took 485 s before the sink change and 382 s after it, with the same endpoint error of 0.5998 LSB. A stage transient of the model bench fell from 44.5 s to 30.6 s with the same change.
 - The threshold search is now a bisection inside one ngspice run (`bench/model_thresholds.sp`): twelve halvings of 80 mV around each measured tap, each a 490 ns transient with two strobes of which the second is read. It takes about 4 s and agrees with the staircases within 0.06 mV at tt.
 - `model_match` converts nine inputs at the transitions in 199.5 us of transient (278 s at tt) where it used to take the eleven of `adc_dc` (332 s on the same netlist).
 - The model's fault (the upper comparator on the 7/8 tap) is judged by `model_inl_nominal`, INL at each corner's nominal, so it reruns three model runs and not forty. In `signoff sim` of the patched copy it read 126.9 LSB at tt and 126.1 LSB at ss_cold.
-- Figures that moved between the CI run of 02:22 and that of 14:10 (2026-12-24) by more than their noise all moved with the op-amp sink's redraw. We ran `settle`, `bias` and `powerdown` at the commit before the redraw and at the redraw itself (`signoff sim`, 2026-12-24, in worktrees of those commits): `settle` read 0.335 and 0.212 LSB at ss_cold, 0.110 and 0.058 LSB at ff_hot, and 0.205 and 0.118 LSB at ff_hot with 1.62 V; `bias` 1.511 and 1.384 us at tt and 1.390 and 1.247 us at ff_hot; `powerdown` 45.23 and 41.17 nA at ff_hot. The trimmed sink carries 12 % more current at ss_cold than the 71-finger one, which speeds the slewing of every transfer, and has 16 % less gate area on VBN (119.5 against 142 um a device), which the bias settles faster into; its smaller width leaks less in power-down. The converter's supply current moved with the sink's current: 25.04 uA at ss_cold (23.13 before) and 42.32 uA at ff_hot (44.70 before). The phase margin in reset rose from 76.3 to 77.8 deg at tt and from 87.7 to 89.9 deg at ss_cold with the output device in three fingers.
+- Figures that moved between the CI run of 02:22 and that of 14:10 (2026-12-24) by more than their noise all moved with the op-amp sink's redraw. `settle`, `bias` and `powerdown` were run at the commit before the redraw and at the redraw itself (`signoff sim`, 2026-12-24, in worktrees of those commits): `settle` read 0.335 and 0.212 LSB at ss_cold, 0.110 and 0.058 LSB at ff_hot, and 0.205 and 0.118 LSB at ff_hot with 1.62 V; `bias` 1.511 and 1.384 us at tt and 1.390 and 1.247 us at ff_hot; `powerdown` 45.23 and 41.17 nA at ff_hot. The trimmed sink carries 12 % more current at ss_cold than the 71-finger one, which speeds the slewing of every transfer, and has 16 % less gate area on VBN (119.5 against 142 um a device), which the bias settles faster into; its smaller width leaks less in power-down. The converter's supply current moved with the sink's current: 25.04 uA at ss_cold (23.13 before) and 42.32 uA at ff_hot (44.70 before). The phase margin in reset rose from 76.3 to 77.8 deg at tt and from 87.7 to 89.9 deg at ss_cold with the output device in three fingers.
 - Three figures moved by one code, within the quantisation of a single conversion: `adc_dc` at ff_hot reads an endpoint error of 0 LSB (1 before) and the worst of its mismatch samples 0.80 LSB (1.00 before), and the supply-ramp start of `startup` at ff_hot reads its first code 1 LSB from the settled code (0 before), with the first sample 0.026 LSB from the settled one across a code edge. The model's INL and DNL rows changed method (noise-free transitions in place of the noisy ramp) and are compared in Model, second version.
 - One model run was aimed at 20 s on one thread and was not brought there: it takes 50 to 74 s with eight runs sharing the machine (table above), of which the stage run of the whole analog top is about 43 s. The stage run needs the real phase generator (second item of this list), and three conversions through P7 take 22.5 us of transient. The CI budget is met without it (README, Results).
 - The two-core run of `.ci/run` (2026-12-24 at 14:42, a fresh clone with an empty HOME under `taskset -c 0,1` with `SIGNOFF_FLAGS="-j 2"`) passed as the 8-core run did, with the same figure in every row, and took 87.0 minutes against the 75 of the budget: 4838 s for the converter's benches, 226 s for its planted faults, the rest for the build, the flow and the core. Its benches took 158 CPU minutes (`adc_dc` 63.8, `model` 48.7, `model_match` 21.0, `startup` 13.4, `settle` 7.0, `powerdown` 3.2, the rest under 1), against 122 in the 8-core run for the same 71 runs, and the two cores were busy 98 % of the time, so the wall time is the CPU time halved. The same `adc_dc` run at tt took 335 s in the 8-core run, 480 s in the 2-core run and 482 s as `make convert` on another core during it, so the machine itself ran about 30 % slower then. `ci_time` stays in the pending list.
