@@ -152,7 +152,7 @@ The planted faults of the same run took 4.7 CPU minutes (the model's three nomin
 - Three figures moved by one code, within the quantisation of a single conversion: `adc_dc` at ff_hot reads an endpoint error of 0 LSB (1 before) and the worst of its mismatch samples 0.80 LSB (1.00 before), and the supply-ramp start of `startup` at ff_hot reads its first code 1 LSB from the settled code (0 before), with the first sample 0.026 LSB from the settled one across a code edge. The model's INL and DNL rows changed method (noise-free transitions in place of the noisy ramp) and are compared in Model, second version.
 - One model run was aimed at 20 s on one thread and was not brought there: it takes 50 to 74 s with eight runs sharing the machine (table above), of which the stage run of the whole analog top is about 43 s. The stage run needs the real phase generator (second item of this list), and three conversions through P7 take 22.5 us of transient. The CI budget is met without it (README, Results).
 - The two-core run of `.ci/run` (2026-12-24 at 14:42, a fresh clone with an empty HOME under `taskset -c 0,1` with `SIGNOFF_FLAGS="-j 2"`) passed as the 8-core run did, with the same figure in every row, and took 87.0 minutes against the 75 of the budget: 4838 s for the converter's benches, 226 s for its planted faults, the rest for the build, the flow and the core. Its benches took 158 CPU minutes (`adc_dc` 63.8, `model` 48.7, `model_match` 21.0, `startup` 13.4, `settle` 7.0, `powerdown` 3.2, the rest under 1), against 122 in the 8-core run for the same 71 runs, and the two cores were busy 98 % of the time, so the wall time is the CPU time halved. The same `adc_dc` run at tt took 335 s in the 8-core run, 480 s in the 2-core run and 482 s as `make convert` on another core during it, so the machine itself ran about 30 % slower then. `ci_time` stays in the pending list.
-- A lead for the next cut, measured but not applied: the model's stage deck at tt takes 6007 time points in 22.5 us (3.7 ns on average) against the 50 ns step cap, and the same deck with a 200 ns cap took 52.8 s against 48.1 s (ngspice alone on one core, 2026-12-24), so the cap is not what sets its cost; the edges of the phase generator and the comparators are. The four benches that run transients of the whole analog top (`adc_dc`, `model`, `model_match` and `startup`) make up 93 % of the CPU time of the 2-core run, and the stage run is about three quarters of a model run.
+- A lead for the next cut, measured but not applied: the model's stage deck at tt takes 6007 time points in 22.5 us (3.7 ns on average) against the 50 ns step cap, and the same deck with a 200 ns cap took 52.8 s against 48.1 s (ngspice alone on one core, 2026-12-24), so the cap is not what sets its cost. Folded over the 1.25 us phase, 5158 of the 6007 points lie in the first 62 ns after a phase edge, with a median step of 74 ps: the cost is the sequence of switching events at each edge (retiming, non-overlap, strobe, bottom plates, top plates), not the settling between them. The four benches that run transients of the whole analog top (`adc_dc`, `model`, `model_match` and `startup`) make up 93 % of the CPU time of the 2-core run, and the stage run is about three quarters of a model run.
 
 ## Model, second version
 
