@@ -38,8 +38,8 @@ rconv conv_src CONV 1k
 * REFERENCES AND INPUT
 * The bench plans the three inputs for the measured thresholds: their first decisions are +1,
 * 0 and -1, P6 (even) and P7 (odd) apply every DAC level once between them, and every decision
-* lies 0.03 VREF or more from both thresholds, with residues as small as the thresholds allow. VIN moves in P5,
-* while it is off the capacitors.
+* lies 0.03 VREF or more from both thresholds, with residues as small as the thresholds allow.
+* VIN moves in P5, while it is off the capacitors.
 vrefp_set refp_src 0 {vcm+vref}
 rrefp refp_src VREFP 50
 crefp VREFP 0 100n

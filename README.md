@@ -92,7 +92,7 @@ CI time, from `.ci/run`'s own "ci time" line (the build, the sequencer's flow, t
 | fresh clone, empty HOME, 2026-12-24 at 14:10 | 8 | 1346 s (22.4 min) | 1350 s (22.5 min) | 1100 s | 132 s |
 | fresh clone, empty HOME, 2026-12-24 at 14:42, under `taskset -c 0,1` with `SIGNOFF_FLAGS="-j 2"` | 2 | 5213 s (86.9 min) | 5219 s (87.0 min) | 4838 s | 226 s |
 
-Both runs ended as the table above says, with the same figure in every row. The converter's benches took 122 CPU minutes in the 8-core run and 158 in the 2-core run, whose two cores were busy 98 % of its 4838 s: the same `adc_dc` run at tt took 335 s in the first and 480 s in the second, so the machine ran about 30 % slower during the second (`python3 scripts/run_times.py build/signoff/chacyra/spec` prints every run; the tables are in the design notes, CI on a two-core machine). The run before this version took 66 minutes on 8 cores and about 300 CPU minutes. The 8-core run is within 30 minutes; the 2-core run is not within 75, and `ci_time` stays in `signoff/pending`.
+Both runs ended as the table above says, with the same figure in every row. The converter's benches took 122 CPU minutes in the 8-core run and 158 in the 2-core run, whose two cores were busy 98 % of its 4838 s: the same `adc_dc` run at tt took 335 s in the first and 480 s in the second, so the machine ran about 30 % slower during the second (`python3 scripts/run_times.py build/signoff/chacyra/spec` prints every run; the tables are in the design notes, CI on a two-core machine). The run before this version took 66 minutes on 8 cores and about 300 CPU minutes. The 8-core run is within 30 minutes. The 2-core run is within the 90 minutes that a two-core machine allows, but not within the 75 that leave room for the sensor range to come, so `ci_time` stays in `signoff/pending`.
 
 The datasheet is `doc/datasheet.md`.
 

@@ -162,4 +162,4 @@ The planted faults of the same run took 4.7 CPU minutes (the model's three nomin
 - INL and DNL come from the noise-free model by a search for each code transition (about 2,600 conversions at 0.005 LSB resolution, 2 s), which agreed with a noise-free ramp of 64 conversions a code within 1/64 LSB. At tt the noise-free model reads INL 0.278 and DNL 0.390 LSB, and the noisy ramp of 20 conversions a code 0.548 and 0.597 LSB.
 - The model's noise is now two figures. The noise sampled with the input is a `.noise` run across C1 in the sampling configuration (250 uV at tt, 157 uV at ss_cold), added once a conversion. The noise of each residue is a `.noise` run across the capacitor that samples VO (340 uV at tt), of which half is added to each new residue, since the model's residue noise is doubled by the next transfer while the charge sampled on that capacitor reaches the next residue once. Both integrate from 1 kHz to 1 GHz. SNDR fell from 59.8 to 58.6 dB at tt and from 58.8 to 57.7 dB at ff_hot, where the input sampling noise used to reuse the halved residue figure (166 uV). The stretch row is listed as pending.
 - In the mismatch samples the noisy ramp and the sine are not run, since SNDR is judged at the corners' nominal runs only. A mismatch sample took 84 to 88 s and a nominal run 108 to 113 s on a loaded machine, of which the stage run is about 45 s.
-- With the sampling noise run placed ahead of the gain runs, the gain point at 1.15 V found a false operating point at ss_cold (VO at 0.44 V), which the bench refused. The gain runs come first again, as in the first deck.
+- With the sampling noise run placed ahead of the gain runs, the gain point at 1.15 V found a false operating point at ss_cold (VO at 0.44 V), which the bench refused. The gain runs come first again, as in the first deck. That order alone did not hold: in the first fresh-clone CI run of this version (2026-12-24, 8 cores) the gain runs at ss_cold fell on the false point again, `model_agreement` and `model_inl_nominal` could not be read there, and so the model's planted fault was counted as not caught. The cause is that the operating point of each gain level starts from no guess for X, which sits within millivolts of VCM in every configuration of the deck. The deck now sets `.nodeset v(X)={vcm}`, and in the CI run of 14:10 every gain level at ss_cold found its true point (77.2 to 60.7 dB), `model_inl_nominal` read 0.399 LSB there and the fault was caught at all three nominal runs.
