@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding below came with a failing case worked by hand, and the plan was changed as stated. Rows 1 to 10 come from that review. Rows 11 to 23 come from the review of the first transistor-level version, which read its netlists, benches and waveforms, reran its CI and simulated held-out cases. Row 24 came from a second reading of the plan. Rows 25 to 29 came up while the model and the sequencer's power-down run were built. Rows 30 to 36 come from the review of the drawn core, the model and the sequencer's flow. The runs named in the last column are the ones that must show the fix, and a run that belongs to a part not built yet is marked so and stands in the pending list.
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding below came with a failing case worked by hand, and the plan was changed as stated. Rows 1 to 10 come from that review. Rows 11 to 23 come from the review of the first transistor-level version, which read its netlists, benches and waveforms, reran its CI and simulated held-out cases. Row 24 came from a second reading of the plan. Rows 25 to 29 came up while the model and the sequencer's power-down run were built. Rows 30 to 36 come from the review of the drawn core, the model and the sequencer's flow. Row 37 came from runs of short power-downs. The runs named in the last column are the ones that must show the fix, and a run that belongs to a part not built yet is marked so and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +192,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - The sampling noise comes from its own ``.noise`` run of the sampling configuration, and each noise figure is stated for what it is.
      - ``model`` at every corner.
+   * - 37
+     - EN low for 5 to 20 ns left the bias dead at tt and ss_cold, and READY rose over wrong codes.
+     - serious
+     - The start-up is armed from PD until 35 to 100 ns after the release.
+     - ``bias_restart`` at every corner.
 
 Results of the covering runs
 ----------------------------

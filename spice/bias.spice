@@ -35,7 +35,13 @@ XMNN2 NA PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1
 XMB VBN GB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost of about 10 uA at tt
 
 * START-UP
-XMH S PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the start-up in power-down
+* The clamps collapse the core within a few nanoseconds of PD, while S takes tens of nanoseconds
+* to arm. S is therefore armed through a window W that opens with PD and closes about 35 to 100 ns
+* after the release, so a power-down of any length leaves the start-up armed when it ends.
+XMWN W PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the window within a nanosecond of PD
+XMWP W PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, charges XCW slowly after the release
+XCW W VSSA sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, window of 100 ns at ss_cold with XMWP
+XMH S W VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arms S to 95 % of VDDA inside the window at ss_cold
 XCS VDDA S sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ arms it on a supply ramp, 200 fF against about 10 fF at S
 XMS S NG VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard threshold, disarms only once the core gate is near its own level
 XMI VDDA S NI VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower from the supply into the core gate
@@ -52,4 +58,5 @@ cwnr NR VSSA 5f
 cwg G VSSA 5f
 cwgb GB VSSA 5f
 cws S VSSA 5f
+cww W VSSA 5f
 .ends

@@ -18,7 +18,7 @@ Chacyra is a 10-bit single-ended cyclic (algorithmic) ADC hard macro for a SKY13
 
 | Block | File | Contents |
 |---|---|---|
-| bias | `spice/bias.spice` | beta multiplier on res_high_po, start-up leg, mirror distribution |
+| bias | `spice/bias.spice` | beta multiplier on res_high_po, start-up leg armed from power-down until shortly after each release, mirror distribution |
 | powerdown | `spice/powerdown.spice` | EN and RSTN gate, bias-line clamps |
 | opamp | `spice/opamp.spice` | two-stage Miller op-amp, degenerated low-Vt NMOS pair, nulling resistor |
 | scstage | `spice/scstage.spice` | C1, C2, C3 of four units each (C2 and C3 250 fF, C1 trimmed to 248 fF for the couplings of a transfer), one transmission-gate subcircuit with its driver, used sixteen times |

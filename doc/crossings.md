@@ -31,6 +31,8 @@ Every row holds at every crossing. Two budgets are missed:
 - GBW falls to 2.79 MHz at ff_hot_high_rc and 3.36 MHz at ss_cold_high_supply, against the 3.5 MHz budget. High R lowers the bias current and high C loads the stage at both. The budget exists for settling, whose own row is measured at the sign-off corners only.
 - At 1.62 V and ff, the gain at VO = 1.4 V drops to 44.5 dB, because the output PMOS leaves saturation with 0.22 V of headroom. It is 59.5 dB at ss_cold_low_rc. The residue reaches 1.4 V only at the ends of the range, where the low gain adds an error to the largest residues. The `adc_dc` run below shows that it moves no code beyond the row.
 
+The bias bench was run again at the four crossings on 2026-12-25, after the start-up was given its arming window (`signoff sim bench/crossings.toml bias --corner CROSSING --samples 0`). The bias restarted after every EN-low pulse of 5 to 50 ns, with each branch back within 1 % of its current before the pulse, and the worst settling of any release, ramp or pulse was 1.52, 1.02, 1.22 and 1.16 us at ss_cold_high_supply, ff_hot_low_supply, ss_cold_low_rc and ff_hot_high_rc.
+
 ## Phase generator, settling and conversion
 
 Runs of 2026-12-23 on the hand-written phase generator (`signoff sim bench/crossings.toml phasegen settle --corner CROSSING --samples 0`), and one `adc_dc` run at ff_hot_low_supply. The edge times are the earliest and latest of each event over the edges that the `phasegen` bench measures, in ns after the clock edge. The plan's windows are set at tt, and every delay may double at ss_cold.
