@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding below came with a failing case worked by hand, and the plan was changed as stated. Rows 1 to 10 come from that review. Rows 11 to 23 come from the review of the first transistor-level version, which read its netlists, benches and waveforms, reran its CI and simulated held-out cases. Row 24 came from a second reading of the plan. Rows 25 to 29 came up while the model and the sequencer's power-down run were built. Rows 30 to 36 come from the review of the drawn core, the model and the sequencer's flow. Row 37 came from runs of short power-downs. The runs named in the last column are the ones that must show the fix, and a run that belongs to a part not built yet is marked so and stands in the pending list.
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding below came with a failing case worked by hand, and the plan was changed as stated. Rows 1 to 10 come from that review. Rows 11 to 23 come from the review of the first transistor-level version, which read its netlists, benches and waveforms, reran its CI and simulated held-out cases. Row 24 came from a second reading of the plan. Rows 25 to 29 came up while the model and the sequencer's power-down run were built. Rows 30 to 36 come from the review of the drawn core, the model and the sequencer's flow. Row 37 came from runs of short power-downs, and row 38 from a reading of the documents against runs of the design. The runs named in the last column are the ones that must show the fix, and a run that belongs to a part not built yet is marked so and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - The start-up is armed from PD until 35 to 100 ns after the release.
      - ``bias_restart`` at every corner.
+   * - 38
+     - Documents left out the missing power-on reset and promised power-down to leakage by RSTN alone and correct top-of-range codes at ff, 85 C and 1.62 V.
+     - minor
+     - The documents now say what the design does.
+     - Documents only.
 
 Results of the covering runs
 ----------------------------

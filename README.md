@@ -1,6 +1,6 @@
 # Chacyra
 
-Chacyra is a 10-bit single-ended cyclic (algorithmic) ADC hard macro for a SKY130 microcontroller. One two-stage Miller op-amp and three equal 1 pF MIM capacitors resolve 1.5 bits in every half clock, so a 400 kHz clock gives a conversion in eight clocks (50 kS/s). The input spans VREFN to VREFP (0.4 to 1.4 V around a 0.9 V common level), and the analog blocks are budgeted at 36 uA from a 1.8 V supply. EN or RSTN low powers the macro down to leakage, and after a release the macro restarts from a dead bias and raises READY with its first valid code. The analog blocks are hand-written SPICE subcircuits on the sky130A PDK. The op-amp and the switched-capacitor stage are drawn as one core cell by a klayout.db script, checked in Magic, KLayout and netgen, and every converter bench simulates its extracted netlist. The sequencer is synthesisable SystemVerilog.
+Chacyra is a 10-bit single-ended cyclic (algorithmic) ADC hard macro for a SKY130 microcontroller. One two-stage Miller op-amp and three equal 1 pF MIM capacitors resolve 1.5 bits in every half clock, so a 400 kHz clock gives a conversion in eight clocks (50 kS/s). The input spans VREFN to VREFP (0.4 to 1.4 V around a 0.9 V common level), and the analog blocks are budgeted at 36 uA from a 1.8 V supply. EN low powers the macro down to leakage. RSTN low powers the analog blocks down, but the sequencer's clock gate follows EN alone, so a running CLK keeps switching its flops. After a release the macro restarts from a dead bias and raises READY with its first valid code. The analog blocks are hand-written SPICE subcircuits on the sky130A PDK. The op-amp and the switched-capacitor stage are drawn as one core cell by a klayout.db script, checked in Magic, KLayout and netgen, and every converter bench simulates its extracted netlist. The sequencer is synthesisable SystemVerilog.
 
 ## Block diagram
 
@@ -41,7 +41,7 @@ Chacyra is a 10-bit single-ended cyclic (algorithmic) ADC hard macro for a SKY13
 | VIN | input | 0.4 to 1.4 V, from at most 1 kohm |
 | VREFP, VREFN, VCM | input | 1.4 V, 0.4 V and 0.9 V, low impedance |
 | CLK | input | 400 kHz, 50 % duty |
-| RSTN | input | system reset, low active, asynchronous |
+| RSTN | input | system reset, low active, asynchronous. Hold RSTN or EN low until VDDA and VDDD are up, since the sequencer has no power-on reset |
 | EN | input | converter enable, asynchronous, low for power-down |
 | CODE[9:0] | output | last code, straight binary |
 | DONE | output | one-clock pulse with each new code |

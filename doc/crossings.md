@@ -29,7 +29,7 @@ Runs of 2026-12-23 (`signoff sim bench/crossings.toml bias opamp_ac comparator -
 Every row holds at every crossing. Two budgets are missed:
 
 - GBW falls to 2.79 MHz at ff_hot_high_rc and 3.36 MHz at ss_cold_high_supply, against the 3.5 MHz budget. High R lowers the bias current and high C loads the stage at both. The budget exists for settling, whose own row is measured at the sign-off corners only.
-- At 1.62 V and ff, the gain at VO = 1.4 V drops to 44.5 dB, because the output PMOS leaves saturation with 0.22 V of headroom. It is 59.5 dB at ss_cold_low_rc. The residue reaches 1.4 V only at the ends of the range, where the low gain adds an error to the largest residues. The `adc_dc` run below shows that it moves no code beyond the row.
+- At 1.62 V and ff, the gain at VO = 1.4 V drops to 44.5 dB, because the output PMOS leaves saturation with 0.22 V of headroom. It is 59.5 dB at ss_cold_low_rc. The residue reaches 1.4 V only at the ends of the range, where the low gain adds an error to the largest residues. The `adc_dc` run below covers inputs up to 95 % of the range.
 
 The bias bench was run again at the four crossings on 2026-12-25, after the start-up was given its arming window (`signoff sim bench/crossings.toml bias --corner CROSSING --samples 0`). The bias restarted after every EN-low pulse of 5 to 50 ns, with each branch back within 1 % of its current before the pulse, and the worst settling of any release, ramp or pulse was 1.52, 1.02, 1.22 and 1.16 us at ss_cold_high_supply, ff_hot_low_supply, ss_cold_low_rc and ff_hot_high_rc.
 
@@ -51,4 +51,4 @@ Runs of 2026-12-23 on the hand-written phase generator (`signoff sim bench/cross
 
 The phase generator keeps its order and every window at the four crossings. At ff_hot_low_supply the first `settle` run read 11.9 LSB in P4, because the low-Vt PMOS of the VREFP switches leaked into C2's floating bottom plate (design notes, Switched-capacitor stage). Those switches now have a standard-Vt PMOS, and the case is kept as the row `residue_settling_low_supply` of `signoff/chacyra.toml` (ff_hot at 1.62 V), so CI runs it.
 
-`adc_dc` at ff_hot_low_supply gave codes 52, 144, 238, 330, 422, 514, 606, 698, 790, 883 and 975 and an endpoint error of 0.80 LSB, so the 44.5 dB gain at VO = 1.4 V there moves no code beyond the row. That run was made before the sequencer's cosimulation delay was raised to 1 ns (design notes, Sequencer and benches), which changes no analog node.
+`adc_dc` at ff_hot_low_supply gave codes 52, 144, 238, 330, 422, 514, 606, 698, 790, 883 and 975 and an endpoint error of 0.80 LSB, so the 44.5 dB gain at VO = 1.4 V there moves no code beyond the row. Those inputs reach 95 % of the range at most, and inputs near the top of the range are not converted correctly at this crossing. That run was made before the sequencer's cosimulation delay was raised to 1 ns (design notes, Sequencer and benches), which changes no analog node.

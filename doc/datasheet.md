@@ -1,6 +1,6 @@
 # Chacyra datasheet
 
-Chacyra is a 10-bit single-ended cyclic ADC hard macro for SKY130 microcontrollers. It converts at 50 kS/s from a 400 kHz clock, eight clocks per code, and draws about 32 uA from its 1.8 V analog supply while converting. EN or RSTN low powers it down to leakage. After a release it restarts from a dead bias and raises READY with its first valid code, at most 14 clocks (35 us) later. There is no calibration or fuse trim, so every error below is untrimmed.
+Chacyra is a 10-bit single-ended cyclic ADC hard macro for SKY130 microcontrollers. It converts at 50 kS/s from a 400 kHz clock, eight clocks per code, and draws about 32 uA from its 1.8 V analog supply while converting. EN low powers it down to leakage. RSTN low powers the analog blocks down, but the sequencer's clock gate follows EN alone, so a running CLK keeps switching its flops. After a release it restarts from a dead bias and raises READY with its first valid code, at most 14 clocks (35 us) later. There is no calibration or fuse trim, so every error below is untrimmed.
 
 One two-stage Miller op-amp and three 1 pF MIM capacitors of four units each resolve 1.5 bits in every half clock. The C1 units are drawn with 0.8 % less capacitance than the C2 and C3 units, for the couplings that a transfer adds to C1. C2 and C3 trade places as sampling and transferring capacitors while C1 holds the residue, and two StrongARM comparators at VCM plus and minus VREF/4 choose the DAC level of each phase. A synthesisable SystemVerilog sequencer assembles the ten redundant signed digits into the code.
 
@@ -13,7 +13,7 @@ One two-stage Miller op-amp and three 1 pF MIM capacitors of four units each res
 | VIN | input | analog input, VREFN to VREFP |
 | VREFP, VREFN, VCM | input | references, VCM + VREF, VCM - VREF and VCM |
 | CLK | input | conversion clock, 50 % duty |
-| RSTN | input | system reset, low active, asynchronous |
+| RSTN | input | system reset, low active, asynchronous. Hold RSTN or EN low until VDDA and VDDD are up, since the sequencer has no power-on reset |
 | EN | input | converter enable, asynchronous, low for power-down |
 | CODE[9:0] | output | last code, straight binary |
 | DONE | output | one-clock pulse with each new code |
@@ -72,14 +72,14 @@ Every figure below comes from the fresh-clone CI run of 2026-12-24 at 14:10 (`.c
 | Op-amp DC gain |  | 77.46 | 77.69 | 74.11 | at least 72 | dB | extracted core |
 | Loop phase margin, lower of reset and amplifying |  | 77.79 | 89.92 | 68.92 | at least 60 | deg | extracted core |
 | Residue error 1.0 us after each phase edge |  | 0.133 | 0.2121 | 0.0579 | at most 0.5 | LSB | extracted core |
-| Residue error at ff_hot, 1.62 V | VDDA 1.62 V | | | 0.1181 | at most 0.5 | LSB | extracted core |
+| Residue error at ff_hot, 1.62 V | VDDA 1.62 V, steps near the thresholds only (full-scale residues fail at this corner) | | | 0.1181 | at most 0.5 | LSB | extracted core |
 | Endpoint-fit error, 11 DC inputs |  | 0.60 | 0.60 | 0.00 | at most 2 | LSB | extracted core, schematic blocks |
 | Endpoint-fit error with mismatch | worst of 5 seeds at tt | 0.80 | | | at most 2 | LSB | extracted core, schematic blocks |
 | Analog supply current while converting |  | 32.52 | 25.04 | 42.32 | at most 60 at tt | uA | extracted core, schematic blocks |
 | Analog power-down current |  | | | 41.17 | at most 1000 | nA | extracted core, schematic blocks |
 | Analog power-down current, tt at 85 C | 85 C | 10.48 | | | at most 100 (stretch) | nA | extracted core, schematic blocks |
-| Sequencer power-down current, clock running into the closed clock gate | tt at 85 C in the tt column | 6.76 | | 31.74 | reported | nA | synthesized sequencer on kit cells |
-| Sequencer leakage with the clock held low | same | 3.66 | | 24.30 | | nA | same |
+| Sequencer power-down current, clock running into the closed clock gate | EN low, tt at 85 C in the tt column | 6.76 | | 31.74 | reported | nA | synthesized sequencer on kit cells |
+| Sequencer leakage with the clock held low | EN low, tt at 85 C in the tt column | 3.66 | | 24.30 | | nA | same |
 | Release to first valid code |  | 34.98 | 34.98 | 34.98 | at most 40 | us | extracted core, schematic blocks |
 | First code against the settled code |  | 0 | 0 | 1 | at most 1 | LSB | extracted core, schematic blocks |
 | Bias settling after release or supply ramp |  | 1.384 | 1.820 | 1.247 | at most 5 | us | schematic |
