@@ -206,12 +206,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 Results of the covering runs
 ----------------------------
 
-The figures below come from the fresh-clone CI run of 2026-12-24 at 14:10 (8 cores), in which every transistor bench simulated the extracted netlist of the drawn core and the other blocks from their schematics, with junction areas and estimated wire loads, and the model took its parameters from block runs of the same corner and sample. Runs named otherwise are given with the finding.
+The figures below come from the fresh-clone CI run of 2026-12-25 at 03:25 (8 cores), in which every transistor bench simulated the extracted netlist of the drawn core and the other blocks from their schematics, with junction areas and estimated wire loads, and the model took its parameters from block runs of the same corner and sample. Runs named otherwise are given with the finding.
 
-- Finding 1: ``settle`` reads 0.212 LSB at ss_cold on the extracted core (0.133 at tt, 0.058 at ff_hot, 0.118 at ff_hot with a 1.62 V supply), against 0.5 LSB, with both conversions of the direct measurement.
+- Finding 1: ``settle`` reads 0.216 LSB at ss_cold on the extracted core (0.134 at tt, 0.058 at ff_hot, 0.116 at ff_hot with a 1.62 V supply), against 0.5 LSB, with both conversions of the direct measurement.
 - Finding 2: ``opamp_ac`` on the extracted core gives 89.9 deg in the reset configuration at ss_cold. The lowest margin of any corner is 68.9 deg, at ff_hot in the same configuration.
 - Finding 3: ``opamp_ac`` on the extracted core gives 74.11 dB at ff_hot, above the 72 dB row and below the plan's 75 dB budget, which the schematic core met (76.3 dB).
-- Finding 4: the supply-ramp start of ``startup`` gives its first code 34.98 us after RSTN rises at every corner, equal to the settled code at tt and ss_cold and 1 LSB from it at ff_hot (the first sample lay 0.026 LSB from the settled one, across a code edge), and READY stays low through the ramp. The reset test of ``sequencer_tb`` leaves 0 unknown outputs.
+- Finding 4: the supply-ramp start of ``startup`` gives its first code 34.98 us after RSTN rises at every corner, equal to the settled code at tt and ss_cold and 1 LSB from it at ff_hot (the first sample lay 0.064 LSB from the settled one, across a code edge), and READY stays low through the ramp. The reset test of ``sequencer_tb`` leaves 0 unknown outputs.
 - Finding 6: ``model_match`` reads a worst difference of 1 LSB between the model's codes and the transistor codes of its nine DC inputs at tt, ss_cold and ff_hot.
 - Finding 7: the model's gain runs read 76.6 to 77.5 dB at tt between 0.4 and 1.15 V of VO and 71.1 dB at 1.4 V, and 60.7 dB at 1.4 V at ss_cold.
 - Finding 8: ``powerdown`` reads 31.74 nA for the synthesized sequencer at ff_hot with its clock running into the closed clock gate (24.30 nA with the clock held low), beside 41.17 nA of analog current.
@@ -220,15 +220,16 @@ The figures below come from the fresh-clone CI run of 2026-12-24 at 14:10 (8 cor
 - Finding 12: ``settle`` is the direct reading above.
 - Finding 15: the planted layout fault is caught by the core's LVS in the faults check of ``signoff/core.toml``, and the upper comparator on the 7/8 tap by ``model_inl_nominal`` (126.1 to 127.6 LSB at the three nominal runs) in that of ``signoff/chacyra.toml``.
 - Finding 16: ``powerdown`` reads 41.2 nA at ff_hot (633 nA before). The block bench ``powerdown_blocks`` put 590 nA of the earlier figure in the switch drivers of ``scstage``.
-- Finding 18: every mismatch sample of ``adc_dc`` reads at most 0.80 LSB.
-- Finding 24: with the ladder switches tied on, the planted fault is caught by ``powerdown_current`` at ff_hot in the same run (5596 nA).
-- Findings 25 and 26: ``model`` reads INL 0.15 to 0.40 LSB and DNL 0.23 to 0.51 LSB over the 40 mismatch samples at tt from the noise-free model's transitions. The noisy ramp of the earlier CI run read 0.33 to 0.50 and 0.30 to 0.45 LSB, against 2.2 and 1.0 LSB before the trim and 1.13 and 0.95 LSB before the shields (design notes, Model).
+- Finding 18: every mismatch sample of ``adc_dc`` reads at most 1.00 LSB.
+- Finding 24: with the ladder switches tied on, the planted fault is caught by ``powerdown_current`` at ff_hot in the same run (5593 nA).
+- Findings 25 and 26: ``model`` reads INL 0.20 to 0.43 LSB and DNL 0.29 to 0.55 LSB over the 40 mismatch samples at tt from the noise-free model's transitions. The noisy ramp of the earlier CI run read 0.33 to 0.50 and 0.30 to 0.45 LSB, against 2.2 and 1.0 LSB before the trim and 1.13 and 0.95 LSB before the shields (design notes, Model).
 - Findings 27 and 28: every one of the 40 samples and three corners of ``model`` completed its stage run with each decision within 10 mV of its measured threshold.
 - Finding 29: each ``powerdown`` run took about two minutes with both decks.
-- Finding 30: every ``model`` run took a stage offset for each DAC level and parity from its three planned conversions, with decisions 0.060 to 0.097 VREF from both thresholds; at tt the offsets read -2.38, -2.23 and -2.06 mV in P5 for d1 = +1, 0 and -1, 3.44, 2.98 and 2.68 mV in the odd transfers and 3.38, 2.93 and 2.63 mV in the even ones, and the C1 of the odd and even transfers 1012.1 and 1013.4 fF. ``model_match`` reads a worst difference of 1 LSB at its nine inputs at every corner; at tt both the transistor and the model codes for 383.5 and 384.0 LSB are 384.
-- Finding 31: the noise-free INL and DNL of ``model`` read 0.278 and 0.390 LSB at tt, 0.399 and 0.489 LSB at ss_cold and 0.297 and 0.376 LSB at ff_hot, with the noisy ramp printed beside them (0.548 and 0.597 LSB at tt). Over the 40 samples the worst are 0.395 and 0.512 LSB (sample 15).
+- Finding 30: every ``model`` run took a stage offset for each DAC level and parity from its three planned conversions, with decisions 0.061 to 0.102 VREF from both thresholds; at tt the offsets read -2.38, -2.23 and -2.06 mV in P5 for d1 = +1, 0 and -1, 3.44, 2.98 and 2.68 mV in the odd transfers and 3.38, 2.92 and 2.63 mV in the even ones, and the C1 of the odd and even transfers 1012.1 and 1013.4 fF. ``model_match`` reads a worst difference of 1 LSB at its nine inputs at every corner; at tt both the transistor and the model codes for 383.5 and 384.0 LSB are 384.
+- Finding 31: the noise-free INL and DNL of ``model`` read 0.279 and 0.390 LSB at tt, 0.394 and 0.489 LSB at ss_cold and 0.300 and 0.371 LSB at ff_hot, with the noisy ramp printed beside them (0.548 and 0.597 LSB at tt). Over the 40 samples the worst are 0.431 and 0.552 LSB (sample 33).
 - Finding 32: ``sequencer_tb`` passes with 0 failed checks of 74218, and the planted one-flop synchroniser fails it with 117 failed checks.
-- Finding 33: the whole ``.ci/run`` took 22.5 minutes on 8 cores, within 30, and 87.0 minutes on 2 cores in the run of 2026-12-24 at 14:42, not within 75; the converter's benches took 122 and 158 CPU minutes for the same runs, the machine running about 30 % slower in the second (README, Results). The two-core budget is not met and stands in the pending list as ``ci_time``.
+- Finding 33: the whole ``.ci/run`` took 32.7 minutes on 8 cores, not within 30, with the converter's benches at 177 CPU minutes on a machine that ran slower than in the runs of the previous version (22.5 minutes on 8 cores and 87.0 on 2, 122 and 158 CPU minutes, 2026-12-24; README, Results). The budget is not met and stands in the pending list as ``ci_time``.
 - Finding 34: the README's set-up and ``make convert`` were run in a fresh clone with an empty HOME (README, Use; design notes, CI on a two-core machine).
 - Finding 35: ``sequencer_flow`` reads a worst hold slack of 0.156 ns, at ff_n40C_1v95, and a worst setup slack of 17.99 ns.
 - Finding 36: ``model`` reads 244 uV of noise sampled with the input and 336 uV on each residue's sampling capacitor at tt (157 and 226 uV at ss_cold, 302 and 406 uV at ff_hot), and the datasheet states both, with the halved residue figure named as the model's parameter.
+- Finding 37: ``bias`` reads every branch within 3.2e-7 % of its current before the pulse after EN-low pulses of 5, 10, 20 and 50 ns at every corner, and settles within 1.72 us of any release (ss_cold).

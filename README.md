@@ -51,26 +51,26 @@ A conversion is a frame of 16 phases of 1.25 us. The input is sampled on C1 and 
 
 ## Results
 
-The table is the spec/table.md that `signoff run signoff/chacyra.toml` wrote in the fresh-clone CI run of 2026-12-24 at 14:10 (`.ci/run` with an empty HOME on 8 cores). The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every transistor bench, so the gain, phase-margin and settling rows are extracted figures. The other blocks (bias, power-down, ladder, comparators, phase generator) stay schematic, with junction areas and estimated wire loads, which is why signoff marks those rows "met on the schematic". The model rows come from the real-number model, whose parameters come from block runs of the same corner and sample in the same run (the INL and DNL rows over 40 mismatch samples at tt, from the noise-free model's code transitions), and the sequencer rows from Icarus and the stock OpenROAD flow. The row after the crossing of fast devices, 85 C and a 1.62 V supply (`doc/crossings.md`) is the model's INL at each corner's nominal, the row on which the model's planted fault is judged.
+The table is the spec/table.md that `signoff run signoff/chacyra.toml` wrote in the fresh-clone CI run of 2026-12-25 at 03:25 (`.ci/run` with an empty HOME on 8 cores). The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every transistor bench, so the gain, phase-margin and settling rows are extracted figures. The other blocks (bias, power-down, ladder, comparators, phase generator) stay schematic, with junction areas and estimated wire loads, which is why signoff marks those rows "met on the schematic". The model rows come from the real-number model, whose parameters come from block runs of the same corner and sample in the same run (the INL and DNL rows over 40 mismatch samples at tt, from the noise-free model's code transitions), and the sequencer rows from Icarus and the stock OpenROAD flow. The last three rows are the project's own: the residue error at the crossing of fast devices, 85 C and a 1.62 V supply (`doc/crossings.md`), the bias and op-amp currents after EN-low pulses of 5 to 50 ns, each against the same leg's current before its pulse, and the model's INL at each corner's nominal, the row on which the model's planted fault is judged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Op-amp DC gain (extracted) | at least 72 | 74.114 | dB | ff_hot | 74.114 | 77.694 | met on the schematic |
 | Loop phase margin while amplifying, with the stage and comparator loads | at least 60 | 68.92 | deg | ff_hot | 68.92 | 89.921 | met on the schematic |
-| Residue error 1.0 us after each phase edge (extracted) | at most 0.5 | 0.2121 | LSB | ss_cold | 0.0579 | 0.2121 | met on the schematic |
+| Residue error 1.0 us after each phase edge (extracted) | at most 0.5 | 0.2163 | LSB | ss_cold | 0.0579 | 0.2163 | met on the schematic |
 | Endpoint-fit error, 11 DC inputs from 5 to 95 % of range, typical | at most 2 | 0.5998 | LSB | tt | 0.5998 | 0.5998 | met on the schematic |
 | Endpoint-fit error, 11 DC inputs from 5 to 95 % of range | at most 2 | 0.5998 | LSB | tt | 0 | 0.5998 | met on the schematic |
-| Endpoint-fit error with device mismatch, 5 fixed seeds | at most 2 | 0.7993 | LSB | tt sample 2 | 0.5998 | 0.7993 | met on the schematic |
-| Analog supply current while converting | at most 60 | 32.516 | uA | tt | 32.516 | 32.516 | met on the schematic |
-| Analog supply current in power-down, fast corner at 85 C | at most 1000 | 41.165 | nA | ff_hot | 41.165 | 41.165 | met on the schematic |
+| Endpoint-fit error with device mismatch, 5 fixed seeds | at most 2 | 1 | LSB | tt sample 1 | 0.5998 | 1 | met on the schematic |
+| Analog supply current while converting | at most 60 | 32.515 | uA | tt | 32.515 | 32.515 | met on the schematic |
+| Analog supply current in power-down, fast corner at 85 C | at most 1000 | 41.169 | nA | ff_hot | 41.169 | 41.169 | met on the schematic |
 | Sequencer leakage in power-down, reported beside the analog current | no limit | 31.742 | nA | ff_hot | 31.742 | 31.742 | measured on the schematic (stretch) |
-| Analog supply current in power-down, typical at 85 C | at most 100 | 10.483 | nA | tt temp=85 | 10.483 | 10.483 | met on the schematic (stretch) |
+| Analog supply current in power-down, typical at 85 C | at most 100 | 10.48 | nA | tt temp=85 | 10.48 | 10.48 | met on the schematic (stretch) |
 | Release to the first valid code, from zero bias, worst release phase | at most 40 | 34.981 | us | tt | 34.981 | 34.981 | met on the schematic |
 | First code after release or power-up against the settled code | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
-| Release, or the end of a supply ramp, to every bias branch within 1 % of its settled current | at most 5 | 1.8203 | us | ss_cold | 1.2466 | 1.8203 | met on the schematic |
-| Worst INL over 40 capacitor-mismatch samples (model) | at most 1 | 0.3951 | LSB | tt sample 15 | 0.1531 | 0.3951 | met on the schematic |
-| Worst DNL over 40 capacitor-mismatch samples (model) | at most 0.75 | 0.5124 | LSB | tt sample 15 | 0.2255 | 0.5124 | met on the schematic |
-| SNDR, near-full-scale sine (model) | at least 58 | 57.727 | dB | ff_hot | 57.727 | 59.511 | missed on the schematic (stretch) |
+| Release, or the end of a supply ramp, to every bias branch within 1 % of its settled current | at most 5 | 1.7215 | us | ss_cold | 0.64415 | 1.7215 | met on the schematic |
+| Worst INL over 40 capacitor-mismatch samples (model) | at most 1 | 0.4308 | LSB | tt sample 33 | 0.1964 | 0.4308 | met on the schematic |
+| Worst DNL over 40 capacitor-mismatch samples (model) | at most 0.75 | 0.5516 | LSB | tt sample 33 | 0.2865 | 0.5516 | met on the schematic |
+| SNDR, near-full-scale sine (model) | at least 58 | 57.739 | dB | ff_hot | 57.739 | 59.511 | missed on the schematic (stretch) |
 | Model codes against transistor codes on the same DC inputs, at code transitions and centres across the range | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | Self-checking RTL bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Self-checking RTL bench around the model: checks made | at least 1000 | 74218 |  | tt | 74218 | 74218 | met |
@@ -78,21 +78,23 @@ The table is the spec/table.md that `signoff run signoff/chacyra.toml` wrote in 
 | Worst setup slack over the slow and fast corners, 5 % derate | at least 0 | 17.993 | ns | tt | 17.993 | 17.993 | met |
 | Worst hold slack over the slow and fast corners, 5 % derate | at least 0 | 0.1558 | ns | tt | 0.1558 | 0.1558 | met |
 | Routing, DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Residue error 1.0 us after each phase edge at the fast corner with a 1.62 V supply | at most 0.5 | 0.1181 | LSB | ff_hot vdd=1.62 | 0.1181 | 0.1181 | met on the schematic |
-| INL of the noise-free model at each corner's nominal, within the specification's 1 LSB | at most 1 | 0.3986 | LSB | ss_cold | 0.2777 | 0.3986 | met on the schematic |
+| Residue error 1.0 us after each phase edge at the fast corner with a 1.62 V supply | at most 0.5 | 0.1163 | LSB | ff_hot vdd=1.62 | 0.1163 | 0.1163 | met on the schematic |
+| Bias and op-amp currents after EN-low pulses of 5, 10, 20 and 50 ns, against a clean release | at most 1 | 3.1877e-07 | % | ff_hot | 2.0663e-07 | 3.1877e-07 | met on the schematic |
+| INL of the noise-free model at each corner's nominal, within the specification's 1 LSB | at most 1 | 0.394 | LSB | ss_cold | 0.2785 | 0.394 | met on the schematic |
 
-The same run's `signoff run signoff/core.toml` found the drawn core clean in KLayout's and Magic's DRC, matched in netgen's LVS (13961 um2), and gave a DC gain of 77.46 dB at tt, 77.69 dB at ss_cold and 74.11 dB at ff_hot on the extracted core. signoff holds that row open because the gain bench takes its bias from the schematic bias block (see `signoff/pending`). The five planted faults were caught: the C2 unit drawn into C3 by the core's LVS, the ladder switches left on by the power-down row (5596 nA at ff_hot), the signed-digit weight one place off (104 failed checks) and the one-flop release synchroniser (117 failed checks) by the sequencer bench, and the upper comparator on the 7/8 tap by the model's INL at the three nominal runs (126.1 to 127.6 LSB).
+The same run's `signoff run signoff/core.toml` found the drawn core clean in KLayout's and Magic's DRC, matched in netgen's LVS (13961 um2), and gave a DC gain of 77.46 dB at tt, 77.69 dB at ss_cold and 74.11 dB at ff_hot on the extracted core. signoff holds that row open because the gain bench takes its bias from the schematic bias block (see `signoff/pending`). The five planted faults were caught: the C2 unit drawn into C3 by the core's LVS, the ladder switches left on by the power-down row (5593 nA at ff_hot), the signed-digit weight one place off (104 failed checks) and the one-flop release synchroniser (117 failed checks) by the sequencer bench, and the upper comparator on the 7/8 tap by the model's INL at the three nominal runs (126.1 to 127.6 LSB).
 
-`signoff run signoff/chacyra.toml` ended SIGNOFF PASS and `signoff run signoff/core.toml` SIGNOFF OPEN, on the gain row above. The stretch row of the model's SNDR reads 57.73 dB at ff_hot against 58 dB and stands in `signoff/pending`.
+`signoff run signoff/chacyra.toml` ended SIGNOFF PASS and `signoff run signoff/core.toml` SIGNOFF OPEN, on the gain row above. The stretch row of the model's SNDR reads 57.74 dB at ff_hot against 58 dB and stands in `signoff/pending`.
 
 CI time, from `.ci/run`'s own "ci time" line (the build, the sequencer's flow, the tests and both sign-off runs) and the wall time of the whole script, apt included:
 
 | Run | Cores | ci time | Whole `.ci/run` | Converter's benches | Planted faults |
 |---|---|---|---|---|---|
-| fresh clone, empty HOME, 2026-12-24 at 14:10 | 8 | 1346 s (22.4 min) | 1350 s (22.5 min) | 1100 s | 132 s |
-| fresh clone, empty HOME, 2026-12-24 at 14:42, under `taskset -c 0,1` with `SIGNOFF_FLAGS="-j 2"` | 2 | 5213 s (86.9 min) | 5219 s (87.0 min) | 4838 s | 226 s |
+| fresh clone, empty HOME, 2026-12-25 at 03:25 | 8 | 1954 s (32.6 min) | 1960 s (32.7 min) | 1619 s | 177 s |
+| previous version, fresh clone, empty HOME, 2026-12-24 at 14:10 | 8 | 1346 s (22.4 min) | 1350 s (22.5 min) | 1100 s | 132 s |
+| previous version, fresh clone, empty HOME, 2026-12-24 at 14:42, under `taskset -c 0,1` with `SIGNOFF_FLAGS="-j 2"` | 2 | 5213 s (86.9 min) | 5219 s (87.0 min) | 4838 s | 226 s |
 
-Both runs ended as the table above says, with the same figure in every row. The converter's benches took 122 CPU minutes in the 8-core run and 158 in the 2-core run, whose two cores were busy 98 % of its 4838 s: the same `adc_dc` run at tt took 335 s in the first and 480 s in the second, so the machine ran about 30 % slower during the second (`python3 scripts/run_times.py build/signoff/chacyra/spec` prints every run; the tables are in the design notes, CI on a two-core machine). The run before this version took 66 minutes on 8 cores and about 300 CPU minutes. The 8-core run is within 30 minutes. The 2-core run is within the 90 minutes that a two-core machine allows, but not within the 75 that leave room for the sensor range to come, so `ci_time` stays in `signoff/pending`.
+The run of this version took 32.7 minutes on 8 cores, over the 30 minutes allowed. Its converter's benches took 177 CPU minutes against 122 in the 8-core run of the previous version, for the same 71 runs, of which the pulse legs of `bias` added 0.2 (6 to 7 s a run against 2 s). The rest is the machine: `adc_dc` at tt took 547 s in this run against 335 s, and after it, with two runs alone on the machine, the same bench took 468 s for this version and 483 s for the previous one (2026-12-25). `python3 scripts/run_times.py build/signoff/chacyra/spec` prints every run, and the tables of the earlier runs are in the design notes (CI on a two-core machine). No two-core run was made of this version. The previous version's 2-core run was within the 90 minutes that a two-core machine allows, but not within the 75 that leave room for the sensor range to come, and at this run's speed the benches alone would take about 89 minutes on two cores, so `ci_time` stays in `signoff/pending`.
 
 The datasheet is `doc/datasheet.md`.
 

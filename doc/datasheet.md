@@ -65,40 +65,41 @@ READY    ____________________________________________________________|~~~~~~~~~~
 
 ## Electrical characteristics
 
-Every figure below comes from the fresh-clone CI run of 2026-12-24 at 14:10 (`.ci/run`, which ends in `signoff run signoff/chacyra.toml`; spec/values.csv and the run logs of each bench). The tt column is the typical value and the ss_cold and ff_hot columns are the extremes of process, supply and temperature: ss at 1.62 V and -40 C with high R and C, ff at 1.98 V and 85 C with low R and C. The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every transistor bench, and the bias, power-down, ladder, comparator and phase-generator blocks are schematics with junction areas and estimated wire loads. A figure without a limit was printed by the bench and is not judged.
+Every figure below comes from the fresh-clone CI run of 2026-12-25 at 03:25 (`.ci/run`, which ends in `signoff run signoff/chacyra.toml`; spec/values.csv and the run logs of each bench). The tt column is the typical value and the ss_cold and ff_hot columns are the extremes of process, supply and temperature: ss at 1.62 V and -40 C with high R and C, ff at 1.98 V and 85 C with low R and C. The op-amp and switched-capacitor stage are the extracted netlist of the drawn core in every transistor bench, and the bias, power-down, ladder, comparator and phase-generator blocks are schematics with junction areas and estimated wire loads. A figure without a limit was printed by the bench and is not judged.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|
 | Op-amp DC gain |  | 77.46 | 77.69 | 74.11 | at least 72 | dB | extracted core |
 | Loop phase margin, lower of reset and amplifying |  | 77.79 | 89.92 | 68.92 | at least 60 | deg | extracted core |
-| Residue error 1.0 us after each phase edge |  | 0.133 | 0.2121 | 0.0579 | at most 0.5 | LSB | extracted core |
-| Residue error at ff_hot, 1.62 V | VDDA 1.62 V, steps near the thresholds only (full-scale residues fail at this corner) | | | 0.1181 | at most 0.5 | LSB | extracted core |
+| Residue error 1.0 us after each phase edge |  | 0.134 | 0.2163 | 0.0579 | at most 0.5 | LSB | extracted core |
+| Residue error at ff_hot, 1.62 V | VDDA 1.62 V, steps near the thresholds only (full-scale residues fail at this corner) | | | 0.1163 | at most 0.5 | LSB | extracted core |
 | Endpoint-fit error, 11 DC inputs |  | 0.60 | 0.60 | 0.00 | at most 2 | LSB | extracted core, schematic blocks |
-| Endpoint-fit error with mismatch | worst of 5 seeds at tt | 0.80 | | | at most 2 | LSB | extracted core, schematic blocks |
-| Analog supply current while converting |  | 32.52 | 25.04 | 42.32 | at most 60 at tt | uA | extracted core, schematic blocks |
+| Endpoint-fit error with mismatch | worst of 5 seeds at tt | 1.00 | | | at most 2 | LSB | extracted core, schematic blocks |
+| Analog supply current while converting |  | 32.52 | 25.04 | 42.31 | at most 60 at tt | uA | extracted core, schematic blocks |
 | Analog power-down current |  | | | 41.17 | at most 1000 | nA | extracted core, schematic blocks |
 | Analog power-down current, tt at 85 C | 85 C | 10.48 | | | at most 100 (stretch) | nA | extracted core, schematic blocks |
 | Sequencer power-down current, clock running into the closed clock gate | EN low, tt at 85 C in the tt column | 6.76 | | 31.74 | reported | nA | synthesized sequencer on kit cells |
 | Sequencer leakage with the clock held low | EN low, tt at 85 C in the tt column | 3.66 | | 24.30 | | nA | same |
 | Release to first valid code |  | 34.98 | 34.98 | 34.98 | at most 40 | us | extracted core, schematic blocks |
 | First code against the settled code |  | 0 | 0 | 1 | at most 1 | LSB | extracted core, schematic blocks |
-| Bias settling after release or supply ramp |  | 1.384 | 1.820 | 1.247 | at most 5 | us | schematic |
+| Bias settling after release, supply ramp or a short power-down | EN low for 5 to 50 ns | 0.950 | 1.722 | 0.644 | at most 5 | us | schematic |
+| Bias and op-amp currents after a short power-down, against the current before it | EN low for 5, 10, 20 and 50 ns | 0.000 | 0.000 | 0.000 | at most 1 | % | schematic |
 
 The model takes its parameters at each corner and sample from block runs of the same CI run (the odd and even C1, C2 and C3 from the extracted core, the op-amp's gain at five output levels, the summing-node capacitance, a stage offset for each DAC level in P5 and in the odd and even transfers from a transistor run of three planned conversions of the whole analog top, both thresholds from the ladder and comparators, and two noise figures from `.noise`), and runs the real sequencer RTL in Icarus. The INL and DNL come from the noise-free model, by a search for each of the 1023 code transitions; the noisy ramp of 20 conversions a code is printed beside them and judged by no row.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|
-| INL, worst over 40 mismatch samples, noise-free | tt | 0.395 | | | at most 1 | LSB | model |
-| INL, nominal, noise-free |  | 0.278 | 0.399 | 0.297 | at most 1 | LSB | model |
-| DNL, worst over 40 mismatch samples, noise-free | tt | 0.512 | | | at most 0.75 | LSB | model |
-| DNL, nominal, noise-free |  | 0.390 | 0.489 | 0.376 | | LSB | model |
-| INL and DNL of the noisy ramp, 20 conversions a code, nominal |  | 0.548, 0.597 | 0.531, 0.547 | 0.497, 0.447 | | LSB | model |
-| SNDR, near-full-scale sine, noise estimated from .noise |  | 58.57 | 59.51 | 57.73 | at least 58 (stretch) | dB | model |
+| INL, worst over 40 mismatch samples, noise-free | tt | 0.431 | | | at most 1 | LSB | model |
+| INL, nominal, noise-free |  | 0.279 | 0.394 | 0.300 | at most 1 | LSB | model |
+| DNL, worst over 40 mismatch samples, noise-free | tt | 0.552 | | | at most 0.75 | LSB | model |
+| DNL, nominal, noise-free |  | 0.390 | 0.489 | 0.371 | | LSB | model |
+| INL and DNL of the noisy ramp, 20 conversions a code, nominal |  | 0.548, 0.597 | 0.531, 0.497 | 0.497, 0.447 | | LSB | model |
+| SNDR, near-full-scale sine, noise estimated from .noise |  | 58.57 | 59.51 | 57.74 | at least 58 (stretch) | dB | model |
 | Noise sampled with the input, rms across C1 in the sampling configuration |  | 244 | 157 | 302 | | uV | `.noise` of the stage |
 | Noise of each residue, rms across the capacitor that samples VO |  | 336 | 226 | 406 | | uV | `.noise` of the stage |
-| Stage offset in P5 for d1 = +1, 0, -1 |  | -2.38, -2.23, -2.06 | -0.95, -0.77, -0.53 | -4.28, -4.14, -3.98 | | mV | stage run, extracted core |
+| Stage offset in P5 for d1 = +1, 0, -1 |  | -2.38, -2.23, -2.06 | -0.95, -0.77, -0.53 | -4.27, -4.14, -3.98 | | mV | stage run, extracted core |
 | Stage offset in the odd transfers for d = +1, 0, -1 |  | 3.44, 2.98, 2.68 | 1.38, 0.82, 0.75 | 6.11, 5.42, 5.03 | | mV | same |
-| Stage offset in the even transfers for d = +1, 0, -1 |  | 3.38, 2.93, 2.63 | 1.34, 0.74, 0.62 | 6.20, 5.55, 4.99 | | mV | same |
+| Stage offset in the even transfers for d = +1, 0, -1 |  | 3.38, 2.92, 2.63 | 1.34, 0.74, 0.62 | 6.20, 5.51, 4.99 | | mV | same |
 | C1 in the odd and even transfers, against C2 |  | 1012.1, 1013.4; 1014.2 | 1145.2, 1146.5; 1148.2 | 887.9, 889.2; 889.1 | | fF | extracted core |
 | Model codes against transistor codes, 9 DC inputs at transitions and centres | worst difference | 1 | 1 | 1 | at most 1 | LSB | model and extracted core |
 | Sequencer bench: failed checks, checks, unknown outputs after reset | | 0, 74218, 0 | | | 0, at least 1000, 0 | | RTL in Icarus |

@@ -39,6 +39,7 @@ Each entry is a failure met while bringing the first cut up, with its cause and 
 - A power-down of a few nanoseconds left the bias dead. The clamps collapse the core within about 3 ns of PD, but S was armed only while PDB was low, by a 0.42/0.5 um PMOS against the 200 fF at S, which took 20 to 50 ns at ss_cold. After a shorter pulse S was too low for XMI to inject, and nothing armed it again while EN stayed high. The pulse legs of `bias` left the bias dead after 5 ns at tt and after 5, 10 and 20 ns at ss_cold (`signoff sim signoff/chacyra.toml bias`, 2026-12-25). A sweep outside signoff, with the bench's legs and pulses of 1 to 500 ns at the three corners, the four crossings, ss at 27 C and tt at -40 C, found it dead after pulses between 2 and 20 ns at six of the nine.
 - S is now armed through a window W that opens with PD and closes 35 ns (ff_hot) to 100 ns (ss_cold) after the release, so the start-up is armed at every release whatever the length of the power-down. With XMH left at 0.42/0.5 um every pulse of the sweep restarted, but S reached only 0.87 V at ss_cold after a 2 ns pulse, and the restart rested on a core that was not fully collapsed. XMH is now 1/0.5 um, which brings S to 1.54 V there. The same sweep then restarted after every pulse at every corner, with the bias and op-amp current within 1 % of its end value at most 1.83 us after the release, and so did pulses of 2 to 20 ns placed 50 ns to 1.5 us into a start-up. The window draws no current in power-down (`powerdown` reads 41.17 nA at ff_hot, as before). S now stays armed for the window after a clean release too, which settles sooner (0.95 against 1.38 us at tt in `bias`).
 - The same fault in the whole converter, at ss_cold: the `startup` deck of `signoff sim signoff/chacyra.toml startup --corner ss_cold` was run again outside signoff with VIN at 1.2 V, a steady supply, RSTN high, and EN released at 4.98 us and low for 20 ns at 42.5 us, in the frame after the first code. The earlier start-up gave 819 and then, with READY high again after the restart, 624, 512 and 512, while VDDA drew 0.02 uA. The present one gives 819 each time, and VDDA draws 24.24 uA before and after the pulse.
+- ngspice draws mismatch for each device in netlist order, and the three window devices come early in `bias`, which is the first block of the top level. Every device after them drew new values (in `signoff sim signoff/chacyra.toml bias --samples 2` the unit currents kept their values and the op-amp currents moved), so the mismatch samples of the fresh-clone CI run of 2026-12-25 at 03:25 are other samples than before: the worst `adc_dc` sample reads 1.00 LSB (0.80 before) and the worst model INL and DNL 0.431 and 0.552 LSB (0.395 and 0.512). Some nominal figures moved slightly as well (`settle` 0.216 against 0.212 LSB at ss_cold, model INL 0.394 against 0.399 LSB there), which the bias change can reach through the release transient and the wider XMH. That was not run down.
 
 ## Drawn core
 
