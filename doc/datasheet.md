@@ -82,7 +82,7 @@ Every figure below comes from the fresh-clone CI run of 2026-12-25 at 03:25 (`.c
 | Sequencer leakage with the clock held low | EN low, tt at 85 C in the tt column | 3.66 | | 24.30 | | nA | same |
 | Release to first valid code |  | 34.98 | 34.98 | 34.98 | at most 40 | us | extracted core, schematic blocks |
 | First code against the settled code |  | 0 | 0 | 1 | at most 1 | LSB | extracted core, schematic blocks |
-| Bias settling after release, supply ramp or a short power-down | EN low for 5 to 50 ns | 0.950 | 1.722 | 0.644 | at most 5 | us | schematic |
+| Bias settling after release, supply ramp or a short power-down | release, 10 us ramp, and EN low for 5 to 50 ns | 0.950 | 1.722 | 0.644 | at most 5 | us | schematic |
 | Bias and op-amp currents after a short power-down, against the current before it | EN low for 5, 10, 20 and 50 ns | 0.000 | 0.000 | 0.000 | at most 1 | % | schematic |
 
 The model takes its parameters at each corner and sample from block runs of the same CI run (the odd and even C1, C2 and C3 from the extracted core, the op-amp's gain at five output levels, the summing-node capacitance, a stage offset for each DAC level in P5 and in the odd and even transfers from a transistor run of three planned conversions of the whole analog top, both thresholds from the ladder and comparators, and two noise figures from `.noise`), and runs the real sequencer RTL in Icarus. The INL and DNL come from the noise-free model, by a search for each of the 1023 code transitions; the noisy ramp of 20 conversions a code is printed beside them and judged by no row.
